@@ -1,0 +1,66 @@
+* Maplead ac: midband gain, lower and upper corners
+* ------------------------------------------------------------------------------
+* ac.sp : small-signal response from 1 mHz, normal mode
+* ------------------------------------------------------------------------------
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include fixture.sp
+.param vdd=1.8
+
+* supplies and pins
+vdd  vdd  0 {vdd}
+vio  vio  0 {vdd}
+vrst rstn 0 {vdd}
+vtst tst  0 0
+vfr  fr   0 0
+vs1  s1   0 0
+vs0  s0   0 0
+
+* electrodes, 1 V differential
+vep  ep 0 dc 0.9 ac 0.5
+ven  en 0 dc 0.9 ac 0.5 180
+vtp  tp 0 0.9
+vtn  tn 0 0.9
+
+xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn vdd vio 0 fixture
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xf.xd.vcm)
+op
+let vcm_v = v(xf.xd.vcm)
+print vcm_v
+
+* default gmin, which only adds conductance, so its lower corner is the higher
+ac dec 20 1m 100k
+let response = db(v(outp) - v(outn))
+meas ac gain_db find response at=100
+let edge = gain_db - 3
+meas ac f_high_hz when response=$&edge fall=last
+set coarse_gain = "$&gain_db"
+if response[0] lt edge
+  meas ac f_low_hz when response=$&edge rise=1
+else
+  echo "note: no lower corner above 1 mHz, 1 mHz printed as its bound"
+  let f_low_hz = 1e-3
+  print f_low_hz
+end
+
+* gmin 1e-15 for the record. Its operating point rests on femtoampere
+* leakage balances, which take longer than any use to settle when cold.
+option gmin=1e-15
+ac dec 20 1m 100k
+let response = db(v(outp) - v(outn))
+meas ac gain_fine_db find response at=100
+let edge = gain_fine_db - 3
+if abs(gain_fine_db - $coarse_gain) gt 1
+  echo "note: at gmin 1e-15 the operating point leaves the summing nodes off VCM"
+else
+  if response[0] lt edge
+    meas ac f_low_gmin15_hz when response=$&edge rise=1
+  else
+    echo "note: at gmin 1e-15 no lower corner above 1 mHz"
+  end
+end
+.endc
+.end

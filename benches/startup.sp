@@ -1,0 +1,92 @@
+Maplead bias start-up testbench
+* ------------------------------------------------------------------------------
+* startup.sp : bias power-up on a fast and a slow supply ramp
+* ------------------------------------------------------------------------------
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias.sp
+.include ../circuits/ota.sp
+.include ../circuits/cmfb.sp
+
+.param vdd=1.8
+.param tramp=10u
+
+* supply ramp
+vsupply  supply   0    pwl(0 0 {tramp} {vdd})
+rsupply  supply   vdd  1
+
+* device under test
+xbias    vcm  ibp_ota  ibn_ota  ibp_cmfb  vdd  0  bias
+
+* real load: the OTA and cmfb, summing nodes at VCM
+xota     vcm  vcm  outp  outn  cmc  ibp_ota  ibn_ota  vdd  0  ota
+xcmfb    outp outn vcm   cmc   ibp_cmfb  vdd  0  cmfb
+clp      outp 0  10p
+cln      outn 0  10p
+
+* VCM load, test bus path
+rbus     vcm  bus  10k
+cbus     bus  0    20p
+rprobe   bus  0    1g
+
+.save v(supply) v(vcm) @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id]
+
+.control
+set num_threads=1
+option noinit
+let worst = 0
+let failures = 0
+
+* The PTAT current is read in the diode branch of the core, where the VCM
+* decoupling does not slow it. The time at which VDD passes 1.62 V is taken
+* 0.1 mV early, because at 1.62 V corners the ramp ends exactly there.
+foreach ramp 10e-6 1e-3
+  alterparam tramp = $ramp
+  reset
+  let stop = $ramp + 600e-6
+  tran 0.1u $&stop 0 0.5u
+
+  let ibranch = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
+  let istart = abs(@m.xbias.xms1.msky130_fd_pr__pfet_01v8[id])
+  let last = length(ibranch) - 1
+  let ifinal = ibranch[last]
+  let deviation = abs(ibranch - ifinal) - 0.02 * ifinal
+  meas tran tpass WHEN v(supply)=1.6199 CROSS=1
+  meas tran tsettle WHEN deviation=0 CROSS=LAST
+  let vfinal = v(vcm)[last]
+  let vcm_deviation = abs(v(vcm) - vfinal) - 0.02 * vfinal
+  meas tran tvcm WHEN vcm_deviation=0 CROSS=LAST
+
+  let settle = (tsettle - tpass) * 1e6
+  if settle < 0
+    let settle = 0
+  end
+  * A core left in its zero state settles too, so a low final current fails the row.
+  if ifinal < 0.4e-6
+    echo "ramp $ramp s: the core did not start"
+    let failures = failures + 1
+  end
+  let vcm_settle = (tvcm - tpass) * 1e6
+  if vcm_settle < 0
+    let vcm_settle = 0
+  end
+  echo "ramp $ramp s: within 2% $&settle us after VDD passed 1.62 V, VCM $&vcm_settle us"
+  if settle > worst
+    let worst = settle
+  end
+  let ibias_ua = ifinal * 1e6
+  let vcm_v = vfinal
+  let istartup_na = istart[last] * 1e9
+end
+
+if failures > 0
+  echo "settle_us = failed"
+else
+  echo "settle_us = $&worst"
+end
+echo "ibias_ua = $&ibias_ua"
+echo "vcm_v = $&vcm_v"
+echo "istartup_na = $&istartup_na"
+.endc
+
+.end

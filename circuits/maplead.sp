@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* maplead.sp : Maplead front end, top level
+* ------------------------------------------------------------------------------
+
+.include input_switches.sp
+.include cap_array.sp
+.include ota.sp
+.include cmfb.sp
+.include pseudo_resistor.sp
+.include bias.sp
+.include atb_mux.sp
+.include test_control.sp
+
+.subckt maplead INP INN OUTP OUTN TEST TSTP TSTN FR ATB_SEL1 ATB_SEL0 ATBP ATBN RST_N VDD VSS
+
+* switches and capacitors
+xswp  INP TSTP VCM AP BP EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B VDD VSS input_switches
+xswn  INN TSTN VCM AN BN EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B VDD VSS input_switches
+xcap  AP AN BP BN XP XN OUTP OUTN VSS cap_array
+
+* amplifier
+xota  XP XN OUTP OUTN CMC IBP_OTA IBN_OTA VDD VSS ota
+xcmfb OUTP OUTN VCM CMC IBP_CMFB VDD VSS cmfb
+xprp  XP OUTN RESTORE_B VSS pseudo_resistor
+xprn  XN OUTP RESTORE_B VSS pseudo_resistor
+
+* bias and test
+xbias VCM IBP_OTA IBN_OTA IBP_CMFB VDD VSS bias
+xatb  OUTP OUTN VCM ATBP ATBN ATB_OUT ATB_OUT_B ATB_VCM ATB_VCM_B VDD VSS atb_mux
+xctl  RST_N FR TEST ATB_SEL1 ATB_SEL0 EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B
++     RESTORE RESTORE_B ATB_OUT ATB_OUT_B ATB_VCM ATB_VCM_B VDD VSS test_control
+
+* wire load estimate
+cwop  OUTP VSS 50f
+cwon  OUTN VSS 50f
+cwvcm VCM  VSS 100f
+cwcmc CMC  VSS 20f
+
+.ends maplead

@@ -1,0 +1,81 @@
+* ------------------------------------------------------------------------------
+* ota.sp : folded-cascode OTA, lvt PMOS input pair
+* ------------------------------------------------------------------------------
+
+.subckt ota XP XN OUTP OUTN CMC IBP IBN VDD VSS
+
+* ------------------------------------------------------------------------------
+* PMOS bias from IBP
+* ------------------------------------------------------------------------------
+
+* IBP is the PMOS cascode gate. XRBP lifts VBP above it, so that one 0.5 uA
+* current sets both gates, and its drop (0.22 V) becomes the source-drain
+* voltage of XPB1 and of every top current source.
+XPB1   nbp    vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=7.5  l=10 nf=1  ad=2.175 as=2.175 pd=15.58 ps=15.58  $ unit source, 0.5 uA
+XPB2   vbp    IBP   nbp    VDD    sky130_fd_pr__pfet_01v8_lvt w=6    l=2  nf=1  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ unit cascode, density of XPCP
+XRBP   vbp    IBP   VSS           sky130_fd_pr__res_high_po   w=0.35 l=480
+CBP    vbp    VSS   5f                                                                                               $ wire load estimate
+CCP    IBP    VSS   5f                                                                                               $ wire load estimate
+
+* ------------------------------------------------------------------------------
+* NMOS bias from IBN
+* ------------------------------------------------------------------------------
+
+* IBN is the NMOS cascode gate, 0.21 V above VBN through XRBN. XRDB1 to XRDB7
+* are seven segments equal to XRDP, heads included, so the sink ratio is exact.
+XNB1   nbn    vbn   dbn    VSS    sky130_fd_pr__nfet_01v8     w=33   l=20 nf=1  ad=9.57  as=9.57  pd=66.58 ps=66.58  $ unit sink, 0.5 uA
+XNB2   vbn    IBN   nbn    VSS    sky130_fd_pr__nfet_01v8     w=8    l=4  nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ unit cascode, density of XNCP
+XRBN   IBN    vbn   VSS           sky130_fd_pr__res_high_po   w=0.35 l=420
+XRDB1  dbn    db1   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+XRDB2  db1    db2   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+XRDB3  db2    db3   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+XRDB4  db3    db4   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+XRDB5  db4    db5   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+XRDB6  db5    db6   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+XRDB7  db6    VSS   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+CBN    vbn    VSS   5f                                                                                               $ wire load estimate
+CCN    IBN    VSS   5f                                                                                               $ wire load estimate
+
+* ------------------------------------------------------------------------------
+* Input pair and tail
+* ------------------------------------------------------------------------------
+
+* XP folds into the OUTN branch, so XP rising pulls OUTN down. The pair has its
+* own n-well on the tail, which keeps the body effect out of the input stack.
+XT     tail   vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=90   l=10 nf=12 ad=13.05 as=15.22 pd=93.48 ps=109.1  $ 12 units, 6 uA
+XIP    foldn  XP    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=200  l=4  nf=10 ad=29    as=34.8  pd=202.9 ps=243.5  $ 800 um2, gm/Id 17
+XIN    foldp  XN    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=200  l=4  nf=10 ad=29    as=34.8  pd=202.9 ps=243.5  $ 800 um2, gm/Id 17
+CTL    tail   VSS   5f                                                                                               $ wire load estimate
+
+* ------------------------------------------------------------------------------
+* Folding sinks
+* ------------------------------------------------------------------------------
+
+* Each side is nine units of W 33 L 20 (6000 um2). Seven carry the fixed 3.5 uA
+* over a 70 mV res_high_po degeneration, which cuts their flicker noise about
+* six times. XRBN leaves the sink itself about 0.17 V, so the folding node
+* stays near 0.24 V and the low output swing keeps its margin.
+* The other two units are the 1 uA trim, driven by CMC.
+XSP    foldp  vbn   degp   VSS    sky130_fd_pr__nfet_01v8     w=231  l=20 nf=7  ad=38.28 as=38.28 pd=266.3 ps=266.3  $ 7 units, 3.5 uA
+XSN    foldn  vbn   degn   VSS    sky130_fd_pr__nfet_01v8     w=231  l=20 nf=7  ad=38.28 as=38.28 pd=266.3 ps=266.3  $ 7 units, 3.5 uA
+XRDP   degp   VSS   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+XRDN   degn   VSS   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
+XTP    foldp  CMC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=66   l=20 nf=2  ad=9.57  as=19.14 pd=66.58 ps=133.2  $ 2 units, 1 uA trim
+XTN    foldn  CMC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=66   l=20 nf=2  ad=9.57  as=19.14 pd=66.58 ps=133.2  $ 2 units, 1 uA trim
+CFP    foldp  VSS   5f                                                                                               $ wire load estimate
+CFN    foldn  VSS   5f                                                                                               $ wire load estimate
+
+* ------------------------------------------------------------------------------
+* Output branches
+* ------------------------------------------------------------------------------
+
+XNCP   OUTP   IBN   foldp  VSS    sky130_fd_pr__nfet_01v8     w=24   l=4  nf=3  ad=4.64  as=4.64  pd=33.16 ps=33.16  $ 3 units, 1.5 uA
+XNCN   OUTN   IBN   foldn  VSS    sky130_fd_pr__nfet_01v8     w=24   l=4  nf=3  ad=4.64  as=4.64  pd=33.16 ps=33.16  $ 3 units, 1.5 uA
+XPCP   OUTP   IBP   srcp   VDD    sky130_fd_pr__pfet_01v8_lvt w=18   l=2  nf=3  ad=3.48  as=3.48  pd=25.16 ps=25.16  $ 3 units, 1.5 uA
+XPCN   OUTN   IBP   srcn   VDD    sky130_fd_pr__pfet_01v8_lvt w=18   l=2  nf=3  ad=3.48  as=3.48  pd=25.16 ps=25.16  $ 3 units, 1.5 uA
+XPSP   srcp   vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=22.5 l=10 nf=3  ad=4.35  as=4.35  pd=31.16 ps=31.16  $ 3 units, 1.5 uA
+XPSN   srcn   vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=22.5 l=10 nf=3  ad=4.35  as=4.35  pd=31.16 ps=31.16  $ 3 units, 1.5 uA
+COP    OUTP   VSS   10f                                                                                              $ wire load estimate
+CON    OUTN   VSS   10f                                                                                              $ wire load estimate
+
+.ends ota

@@ -1,0 +1,112 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst : review findings and the runs that cover them
+.. ------------------------------------------------------------------------------
+
+=============================
+Maplead design review results
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design by readers who had no part in it. Each
+finding below gives the failing case, its severity, the fix taken into the
+design, and the test or run that covers it. Severity is serious where a
+binding row or a function fails, moderate where a margin falls below the
+plan's own budget, and minor otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - pfet_01v8 input pair at ss, 1.62 V, 0 C needs 1.82 V to 1.91 V of stack
+     - serious
+     - pfet_01v8_lvt input pair, gm1 rebudgeted at 53 uS
+     - bench margin (least Vds - Vdsat a block, ss 1.62 V, 0 C and 70 C), ac at ss_cold
+   * - DR2
+     - PTAT branch at ss_cold needs about 1.9 V with a pfet_01v8 diode
+     - serious
+     - W3p40L3p40 PNPs, lvt mirrors and diodes
+     - bench startup at every corner, bench margin
+   * - DR3
+     - summing nodes kicked by a test-mode exit or an electrode step recover in minutes
+     - serious
+     - lvt restore switch across each pseudo-resistor pair, closed by RST_N low or FR high
+     - bench restore (0.3 V and 1.5 V electrodes, 300 mV offset), bench top powers up with RST_N low
+   * - DR4
+     - NMOS folding sinks left out of the noise budget, total 5.14 uVrms
+     - serious
+     - one budget line a device group, long sinks
+     - bench noise prints each device group at every corner
+   * - DR5
+     - kind models runs no DRC, LVS or extraction of the drawn core
+     - serious
+     - configuration of kind analog for the drawn core
+     - not built yet: the core is not drawn (listed in signoff/pending)
+   * - DR6
+     - weak-inversion DDA pairs saturate at 0.25 V of swing
+     - moderate
+     - strong-inversion lvt DDA pairs with long L
+     - bench dda_sweep (sense gain at 0.25 V against 0), bench thd prints the common-mode ripple
+   * - DR7
+     - pseudo-resistor noise under-budgeted at ff_hot
+     - moderate
+     - budget line of 1.10 uVrms
+     - bench noise adds the pseudo-resistor term (finding R2)
+   * - DR8
+     - standard-Vt electrode switches reach 17 kOhm to 175 kOhm at mid-rail
+     - moderate
+     - lvt transmission gates under 2 kOhm
+     - DC sweep of on-resistance at ss_cold (section 3)
+   * - DR9
+     - CPU estimate left out the fault reruns
+     - moderate
+     - circuit faults aimed at the short benches
+     - whole sign-off run timed in CI
+   * - DR10
+     - THD arithmetic (78.5 pA Cf current, 24 fA bound)
+     - minor
+     - corrected figures, conclusion unchanged
+     - bench thd at every corner
+   * - DR11
+     - VCM settles slowly under its test-mode load
+     - minor
+     - decoupling capacitor on VCM
+     - bench restore records VCM
+   * - DR12
+     - gmin hides the pseudo-resistor below about 30 C
+     - minor
+     - ac from 1 mHz, lower corner compared at gmin 1e-12 and 1e-15
+     - bench ac prints both corners, the higher is judged
+
+2. Findings of the second review
+================================
+
+A second reading of the plan and the specification raised the two cases
+below. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - FR released at the peak of a 10 mVpp signal stores 0.5 V of differential offset, so one output clips at ss 1.62 V 0 C for minutes
+     - serious
+     - open (section 4)
+     - bench restore, release at the tone's peak at ss_cold, THD row
+   * - R2
+     - BSIM4 junctions are silent in .noise, so a pseudo-resistor that conducts through them adds nothing to the printed noise
+     - serious
+     - the noise-integration code adds 4kTG of each pseudo-resistor, from its simulated conductance and transimpedance at that corner
+     - bench noise, tests of maplead.noise
