@@ -1,0 +1,28 @@
+# Bench notes
+
+## 1. Measures on expressions
+
+`meas tran ... avg par('(v(outp)+v(outn))/2')` fails in a control block with
+"no such vector". The expression is built first with `let` and measured by
+name.
+
+## 2. Plot names around .noise
+
+The noise analysis makes an ac plot of its own, so plots named ac1 and ac2 in
+the noise deck were not the ones the deck had made, and the post found no
+transimpedance. The deck now runs its three ac analyses before the noise
+analysis, and reads the spectrum with `setplot previous` from the summary plot.
+
+## 3. DC in the gain projection
+
+The restore bench read 36.8 dB where the output showed 40 dB. The electrodes
+sit at 0.3 V and 1.5 V, and a 300 mV DC term against a 0.5 mV tone leaked into
+the sine and cosine projections at the window edges. Both the top and the
+restore benches now take the window mean off each record before projecting.
+
+## 4. Test-mode entry without fast restore
+
+The first restore sequence entered test mode with FR low. The bottom plates
+stepped from the electrode levels to VCM and both outputs went to the rails
+until FR was asserted on exit. The sequence now asserts FR after every change
+of TEST, as the part requires.

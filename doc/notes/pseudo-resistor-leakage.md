@@ -1,0 +1,42 @@
+# Pseudo-resistor notes
+
+## 1. Summing nodes pulled to ground by gmin on the well diodes
+
+The first netlist carried an explicit n-well to substrate diode on each pair's
+middle node (kit diode sky130_fd_pr__model__parasitic__diode_pd2nw, 30 um2).
+ngspice puts gmin (1e-12 S) across every junction, so each well had a 1 TOhm
+path to VSS, and the reverse-biased drain junctions of the chain conduct
+through the same 1 TOhm each. The chain then formed a ladder that divided the
+output down to the summing node. The operating point of the whole circuit put
+XP and XN at 0.05 V at tt and 0.07 V at ff_hot, and the input pair of the OTA
+ran at the edge of triode (3 mV of margin at ff_hot). The top bench hid it,
+because fast restore holds the summing nodes at power-up and the ladder needs
+about a minute to discharge 56 pF. The well diodes were taken out of the
+netlist, and bench leak now adds them beside the pseudo-resistor at
+gmin 1e-15, where only the junctions conduct. XP and XN then sit within
+2 mV of OUTN and OUTP at every corner.
+
+## 2. Drain junctions too small to carry the well leakage
+
+At gmin 1e-15 the wells still leak to the substrate, and that current must
+reach each well from the output through a reverse-biased drain junction of the
+next pair. With W 0.42 L 1 chain devices at ff 70 C a 30 um2 well leaks about
+70 fA, while a reverse drain junction saturates near 60 fA, so the chain
+collapsed toward ground. The chain devices are now W 8 L 0.5, whose drain
+junctions saturate well above the leakage of the larger well that they need
+(36 um2 estimated). Bench leak prints a shift of 88 mV at ff_hot against the
+100 mV bound. The wider drains raise the conductance to 2.1 pS at ff_hot, which
+puts the lower corner at 0.74 Hz and the pseudo-resistor noise at 1.0 uVrms,
+both within budget.
+
+## 3. Cold operating points at gmin 1e-15
+
+At 0 C and gmin 1e-15 the operating point of the whole circuit fails to
+converge and ngspice falls back to a transient start, which leaves the summing
+nodes away from VCM (gain -27 dB to -38 dB in that run). The currents that set
+those nodes are below 1e-18 A, so the state that such an operating point
+describes would take longer than any use of the part to reach. Bench ac judges
+the lower corner from the default gmin, which only adds conductance and so
+gives the higher corner, and prints the corner at gmin 1e-15 where its
+operating point holds (70 C and 27 C). Bench leak is judged at ff_hot only,
+because at ss_cold its operating point also needs the transient start.
