@@ -28,17 +28,17 @@ plan's own budget, and minor otherwise.
      - pfet_01v8 input pair at ss, 1.62 V, 0 C needs 1.82 V to 1.91 V of stack
      - serious
      - pfet_01v8_lvt input pair, gm1 rebudgeted at 53 uS
-     - bench margin (least Vds - Vdsat a block, ss 1.62 V, 0 C and 70 C), ac at ss_cold
+     - bench margin, row dc_margin (least Vds - Vdsat of ota, cmfb and bias at 1.62 V, 0 C and 70 C, every corner); bench ac at ss_cold
    * - DR2
      - PTAT branch at ss_cold needs about 1.9 V with a pfet_01v8 diode
      - serious
      - W3p40L3p40 PNPs, lvt mirrors and diodes
-     - bench startup at every corner, bench margin
+     - bench startup at every corner with the real OTA and cmfb as load, row dc_margin
    * - DR3
      - summing nodes kicked by a test-mode exit or an electrode step recover in minutes
      - serious
      - lvt restore switch across each pseudo-resistor pair, closed by RST_N low or FR high
-     - bench restore (0.3 V and 1.5 V electrodes, 300 mV offset), bench top powers up with RST_N low
+     - bench restore, row restore_gain (0.3 V and 1.5 V electrodes, 300 mV offset); bench top powers up with RST_N low
    * - DR4
      - NMOS folding sinks left out of the noise budget, total 5.14 uVrms
      - serious
@@ -53,22 +53,22 @@ plan's own budget, and minor otherwise.
      - weak-inversion DDA pairs saturate at 0.25 V of swing
      - moderate
      - strong-inversion lvt DDA pairs with long L
-     - bench dda_sweep (sense gain at 0.25 V against 0), bench thd prints the common-mode ripple
+     - bench dda_sweep, stretch row dda_sense (0.24 at ss_cold against one third, printed); bench thd prints the common-mode ripple (vocm_pp)
    * - DR7
      - pseudo-resistor noise under-budgeted at ff_hot
      - moderate
      - budget line of 1.10 uVrms
-     - bench noise adds the pseudo-resistor term (finding R2)
+     - bench noise prints pseudo_uv, the pseudo-resistor term (finding R2), at every corner
    * - DR8
      - standard-Vt electrode switches reach 17 kOhm to 175 kOhm at mid-rail
      - moderate
      - lvt transmission gates under 2 kOhm
-     - DC sweep of on-resistance at ss_cold (section 3)
+     - bench switch_ron, row electrode_switch (at most 2 kOhm from 0.3 V to 1.5 V, every corner)
    * - DR9
      - CPU estimate left out the fault reruns
      - moderate
      - circuit faults aimed at the short benches
-     - whole sign-off run timed in CI
+     - whole sign-off run timed in CI; the planted fault reruns bench ac only
    * - DR10
      - THD arithmetic (78.5 pA Cf current, 24 fA bound)
      - minor
@@ -78,12 +78,12 @@ plan's own budget, and minor otherwise.
      - VCM settles slowly under its test-mode load
      - minor
      - decoupling capacitor on VCM
-     - bench restore records VCM
+     - bench restore prints VCM (vcm_v); bench startup settles VCM with the bus load
    * - DR12
      - gmin hides the pseudo-resistor below about 30 C
      - minor
      - ac from 1 mHz, lower corner compared at gmin 1e-12 and 1e-15
-     - bench ac prints both corners, the higher is judged
+     - bench ac judges the corner at the default gmin and prints it at gmin 1e-15 where that operating point holds
 
 2. Findings of the second review
 ================================
@@ -103,10 +103,26 @@ below. Both held for the plan.
    * - R1
      - FR released at the peak of a 10 mVpp signal stores 0.5 V of differential offset, so one output clips at ss 1.62 V 0 C for minutes
      - serious
-     - open (section 4)
-     - bench restore, release at the tone's peak at ss_cold, THD row
+     - open: a two-step soft release of the restore switches
+     - bench restore, case 3, row restore_release_thd (listed in signoff/pending)
    * - R2
-     - BSIM4 junctions are silent in .noise, so a pseudo-resistor that conducts through them adds nothing to the printed noise
+     - BSIM4 junctions are silent in .noise, so a pseudo-resistor that conducts through them adds too little to the printed noise
      - serious
      - the noise-integration code adds 4kTG of each pseudo-resistor, from its simulated conductance and transimpedance at that corner
-     - bench noise, tests of maplead.noise
+     - bench noise (pseudo_uv), tests of maplead.noise
+
+The second finding was checked on one pseudo-resistor of the present netlist
+at tt and 70 C with 1 pF on its free end. Its simulated conductance is 1.86 pS,
+for which 4kTG gives 3.0e-5 V/rtHz at 1 Hz, while .noise gives 1.2e-8 V/rtHz.
+The simulator makes no noise of it at all, so the added term is the whole of
+it and nothing is counted twice.
+
+3. Hazards met in design
+========================
+
+The plan's hazard of n-well leakage in the pseudo-resistor turned out larger in
+simulation than in the plan. With gmin across explicit well diodes the summing
+nodes fell to 0.05 V, and with small chain devices the reverse drain junctions
+could not carry the well leakage even at gmin 1e-15. The chain devices were
+widened, the well diodes moved to bench leak, and row well_leak_shift holds
+the shift at ff_hot (88 mV against 100 mV).

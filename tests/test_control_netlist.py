@@ -16,7 +16,6 @@ SCRIPT = ROOT / "scripts" / "netlist_to_spice.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PORTS = ("RST_N FR TEST ATB_SEL1 ATB_SEL0 EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B RESTORE RESTORE_B "
          "ATB_OUT ATB_OUT_B ATB_VCM ATB_VCM_B VDD VSS")
-needs_kit = pytest.mark.skipif(not KIT.is_file(), reason="sky130_fd_sc_hd SPICE not installed")
 
 
 def instances():
@@ -24,6 +23,7 @@ def instances():
 
 
 def kit_pins():
+    assert KIT.is_file(), f"the kit's cell netlist {KIT} is missing; set PDK_ROOT"
     return {words[1]: words[2:] for words in map(str.split, KIT.read_text().splitlines())
             if len(words) > 1 and words[0].lower() == ".subckt"}
 
@@ -47,7 +47,6 @@ def test_every_output_is_driven_by_drive_2_or_more():
         assert re.search(r"_(\d+)$", drivers[0][-1])[1] != "1" or drivers[0][-1].endswith("conb_1"), port
 
 
-@needs_kit
 def test_cells_match_the_kit_pin_order():
     pins = kit_pins()
     supplies = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -99,7 +98,6 @@ def convert(tmp_path, extra=""):
                            "--source", "small.v"], capture_output=True, text=True, timeout=60)
 
 
-@needs_kit
 def test_converter_names_bus_bits_and_ties(tmp_path):
     done = convert(tmp_path)
     assert done.returncode == 0, done.stderr
@@ -110,7 +108,6 @@ def test_converter_names_bus_bits_and_ties(tmp_path):
     assert rows["X3"][-2] == "Z" and rows["X3"][-3].startswith("nc_")
 
 
-@needs_kit
 @pytest.mark.parametrize("extra, message", [
     ("  assign z = y;", "assign"),
     ("  sky130_fd_sc_hd__inv_2 _4_ (\n    .A(1'h1),\n    .Y(_5_)\n  );", "constant"),
