@@ -33,7 +33,7 @@ xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn vdd vio 0 fixture
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ep) v(en) v(xf.xd.vcm)
+save v(outp) v(outn) v(ep) v(en) v(xf.xd.vcm) v(xf.xd.restore_gate)
 
 * case 1, electrodes at 0.3 V and 0.6 V
 tran 10u 46m 0 20u
@@ -66,15 +66,19 @@ let gain_db = 10*log10((mean(vout*sine*window)^2 + mean(vout*cosine*window)^2)/(
 print gain_db
 
 * case 3, 10 mVpp, FR released at the tone's peak
+* The run lasts until the restore switch gate has reached VDD at ss_cold, and
+* the THD code reads the last two periods. A 50 us step (200 points a period)
+* keeps the 0.6 s run short.
 alterparam ep_dc=0.9
 alterparam en_dc=0.9
 alterparam amplitude=2.5m
 alterparam release=12.5m
 reset
-tran 10u 50m 0 10u
+tran 50u 600m 0 50u
 let vout = v(outp) - v(outn)
-meas tran vout_max max vout from=30m to=50m
-meas tran vout_min min vout from=30m to=50m
+meas tran vout_max max vout from=580m to=600m
+meas tran vout_min min vout from=580m to=600m
+meas tran gate_v find v(xf.xd.restore_gate) at=580m
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 set wr_singlescale

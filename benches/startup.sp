@@ -7,6 +7,7 @@ Maplead bias start-up testbench
 .include ../circuits/bias.sp
 .include ../circuits/ota.sp
 .include ../circuits/cmfb.sp
+.include ../circuits/restore_ramp.sp
 
 .param vdd=1.8
 .param tramp=10u
@@ -16,13 +17,16 @@ vsupply  supply   0    pwl(0 0 {tramp} {vdd})
 rsupply  supply   vdd  1
 
 * device under test
-xbias    vcm  ibp_ota  ibn_ota  ibp_cmfb  vdd  0  bias
+xbias    vcm  ibp_ota  ibn_ota  ibp_cmfb  ibp_rel  vdd  0  bias
 
 * real load: the OTA and cmfb, summing nodes at VCM
 xota     vcm  vcm  outp  outn  cmc  ibp_ota  ibn_ota  vdd  0  ota
 xcmfb    outp outn vcm   cmc   ibp_cmfb  vdd  0  cmfb
 clp      outp 0  10p
 cln      outn 0  10p
+
+* restore release held in restore, as under reset at power-up
+xrel     vdd  restore_gate  vcm  ibp_rel  vdd  0  restore_ramp
 
 * VCM load, test bus path
 rbus     vcm  bus  10k

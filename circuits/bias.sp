@@ -2,7 +2,7 @@
 * bias.sp : PTAT current reference, start-up and VCM
 * ------------------------------------------------------------------------------
 
-.subckt bias VCM IBP_OTA IBN_OTA IBP_CMFB VDD VSS
+.subckt bias VCM IBP_OTA IBN_OTA IBP_CMFB IBP_REL VDD VSS
 
 * ------------------------------------------------------------------------------
 * PTAT core
@@ -81,6 +81,7 @@ xmn3   sinkgate sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.5
 * IBP sinks
 xmn4   IBP_OTA  sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 fingers, 0.5 uA
 xmn5   IBP_CMFB sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 fingers, 0.5 uA
+xmn6   IBP_REL  sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 finger, 0.25 uA
 
 * ------------------------------------------------------------------------------
 * Start-up

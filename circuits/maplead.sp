@@ -7,6 +7,7 @@
 .include ota.sp
 .include cmfb.sp
 .include pseudo_resistor.sp
+.include restore_ramp.sp
 .include bias.sp
 .include atb_mux.sp
 .include test_control.sp
@@ -21,11 +22,14 @@ xcap  AP AN BP BN XP XN OUTP OUTN VSS cap_array
 * amplifier
 xota  XP XN OUTP OUTN CMC IBP_OTA IBN_OTA VDD VSS ota
 xcmfb OUTP OUTN VCM CMC IBP_CMFB VDD VSS cmfb
-xprp  XP OUTN RESTORE_B VSS pseudo_resistor
-xprn  XN OUTP RESTORE_B VSS pseudo_resistor
+xprp  XP OUTN RESTORE_GATE VSS pseudo_resistor
+xprn  XN OUTP RESTORE_GATE VSS pseudo_resistor
+
+* restore switch release
+xrel  RESTORE RESTORE_GATE VCM IBP_REL VDD VSS restore_ramp
 
 * bias and test
-xbias VCM IBP_OTA IBN_OTA IBP_CMFB VDD VSS bias
+xbias VCM IBP_OTA IBN_OTA IBP_CMFB IBP_REL VDD VSS bias
 xatb  OUTP OUTN VCM ATBP ATBN ATB_OUT ATB_OUT_B ATB_VCM ATB_VCM_B VDD VSS atb_mux
 xctl  RST_N FR TEST ATB_SEL1 ATB_SEL0 EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B
 +     RESTORE RESTORE_B ATB_OUT ATB_OUT_B ATB_VCM ATB_VCM_B VDD VSS test_control

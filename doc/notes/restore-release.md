@@ -30,5 +30,71 @@ process and temperature, then the slow ramp from there.
 
 ## 3. Attempts
 
-No circuit change has been tried yet. Row restore_release_thd stays open in
-signoff/pending with its figures above.
+Each attempt uses the same cell, restore_ramp, placed between test_control and
+both pseudo-resistors. While RESTORE is high an NMOS holds the switch gate
+(GATE) at VSS. When RESTORE falls, a current of about 80 nA from IREF charges
+GATE until a replica of the restore switch, with its source and n-well on VCM,
+carries less than a small sink current. A comparator then opens the step path
+and seven W 1 L 20 lvt devices in series carry GATE on to VDD at a few volts a
+second on a 20 pF MIM capacitor (100 um by 100 um). IREF is a new 0.25 uA sink
+of the bias (IBP_REL). The figures below come from bench restore, with case 3
+run to 0.6 s so that GATE reaches VDD at every corner.
+
+The ramp rate measured on the cell alone is listed below.
+
+| corner | GATE after the step | ramp rate | block current, normal mode | block current, restore |
+| --- | --- | --- | --- | --- |
+| tt | 0.77 V | 4.1 V/s | 0.27 uA | 0.33 uA |
+| ss_cold | 0.46 V | 2.5 V/s | 0.20 uA | 0.25 uA |
+| ff_hot | 1.24 V | 7.0 V/s | 0.36 uA | 0.47 uA |
+
+The step takes about 0.24 ms from the fall of RESTORE at every corner, and
+GATE returns to VSS within 4 us when RESTORE rises again. The spread of the
+ramp rate follows IREF (0.20 uA at ss_cold, 0.36 uA at ff_hot) and the MIM
+corner, so ff_hot runs above the intended 5 V/s.
+
+The attempts and their figures are listed below (gain of cases 1 and 2, THD of
+case 3).
+
+| attempt | edge sink | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| 1 | 200 pA, one replica | 40.03 dB, -87.7 dB | 39.40 dB, -93.6 dB | 39.99 dB, -82.4 dB |
+| 2 | 90 pA, two replicas | 39.90 dB, -87.7 dB | 39.91 dB, -93.8 dB | 39.87 dB, -70.9 dB |
+
+Attempt 1 met both rows, but the slow ramp at ss_cold left the switches
+conducting when the gain windows opened. The gain of bench restore fell to
+39.40 dB and the top bench gain to 39.31 dB at ss_cold, against 39.9 dB before
+the change. Attempt 2 halves the current a switch carries at the edge, so the
+step goes further and both gains return to 39.9 dB. It is the one in place.
+
+In attempt 2 the comparator delay carries GATE past the edge, most at ff_hot,
+where the step slews at 6.6 V/ms and the edge node needs about 40 us to fall.
+At tt and ss_cold the output swing grows back to full within 50 ms and 120 ms
+with no offset left. At ff_hot the switches are nearly off just after the
+step, so the stored offset (0.3 V) decays only through the pseudo-resistor and
+is still 18 mV when case 3 is read. THD there is -70.9 dB. A slower step
+current or a faster comparator would bring ff_hot closer to the other corners.
+
+No other row of the whole sign-off run changes its verdict, and their worst
+values barely move, apart from the supply current at tt, which rises from
+16.38 uA to 16.65 uA. The planted fault
+(RESTORE_B on the release input) is still caught by the lower corner row,
+at 70.8 Hz. The restore bench takes 26 s to 30 s of CPU a corner, and a pure
+tone written at its 50 us step reads -171 dB in the THD code.
+
+## 4. Design failures
+
+The first mirror sizes were set from W/L and missed by large factors. A W 1
+L 1 lvt device beside the W 40 L 1 reference carried 33 nA instead of 6 nA,
+and a W 0.42 L 10 NMOS sink carried 1/12 of its W 2 L 2 reference instead of
+1/48. Narrow devices carry far more current a square in these models, so every
+ratio in the cell was set by simulation at all three corners.
+
+A W 0.42 L 20 nfet_01v8 as the edge sink made the operating point fail at
+ss_cold (gmin and source stepping both failed from the 0 V start of the supply
+ramp). L 15 converges at every corner and is used instead.
+
+Scratch runs without the sign-off start-up file gave THD near -56 dB at
+ss_cold for a circuit that reads -91 dB under signoff. The kit needs
+`set ngbehavior=hsa`, so hand runs must use the `.spiceinit` that signoff
+writes (through SPICE_USERINIT_DIR).
