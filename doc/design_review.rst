@@ -103,8 +103,8 @@ below. Both held for the plan.
    * - R1
      - FR released at the peak of a 10 mVpp signal stores 0.5 V of differential offset, so one output clips at ss 1.62 V 0 C for minutes
      - serious
-     - open: a two-step soft release of the restore switches
-     - bench restore, case 3, row restore_release_thd (listed in signoff/pending)
+     - restore_ramp: on release the switch gates step to the edge of conduction, found by a replica at VCM, then ramp at a few V/s, so the loop freezes near 10 Hz to 20 Hz
+     - bench restore, case 3, row restore_release_thd; cases 1 and 2, row restore_gain
    * - R2
      - BSIM4 junctions are silent in .noise, so a pseudo-resistor that conducts through them adds too little to the printed noise
      - serious
