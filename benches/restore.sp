@@ -2,23 +2,25 @@
 * ------------------------------------------------------------------------------
 * restore.sp : test-mode exit with fast restore, three electrode cases
 * ------------------------------------------------------------------------------
-* Cases 1 and 2 leave test mode at 6 ms with the electrodes at 0.3 V and at
-* 1.5 V with a 300 mV offset, assert FR for 2.5 ms, and read the 100 Hz gain
-* from 20 ms after FR rises. Case 3 releases FR at the peak of a 10 mVpp tone
-* and writes the output for the THD code.
+* Every case leaves test mode at 6 ms, asserts FR for 2.5 ms and reads the
+* 100 Hz gain from 20 ms after FR rises. Cases 1 and 2 put the electrodes at
+* 0.3 V and at 1.5 V with a 300 mV offset under a 1 mVpp tone. Case 3 carries
+* a 10 mVpp tone whose peak falls on the release, and writes the output for
+* the THD code, which reads it from 20 ms after FR, 0.2 s after the release
+* and once the ramp is over.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
 .param vdd=1.8
-.param ep_dc=0.6 en_dc=0.3 amplitude=0.25m release=8.5m
+.param ep_dc=0.6 en_dc=0.3 amplitude=0.25m phase=0 release=8.5m
 
 * supplies, ramped
 vdd  vdd 0 pwl(0 0 100u {vdd})
 vio  vio 0 pwl(0 0 100u {vdd})
 
 * electrodes, 100 Hz from t = 0
-vep  ep 0 sin({ep_dc}  {amplitude} 100 0)
-ven  en 0 sin({en_dc} {-amplitude} 100 0)
+vep  ep 0 sin({ep_dc}  {amplitude} 100 0 0 {phase})
+ven  en 0 sin({en_dc} {-amplitude} 100 0 0 {phase})
 vtp  tp 0 0.9
 vtn  tn 0 0.9
 
@@ -66,20 +68,29 @@ let gain_db = 10*log10((mean(vout*sine*window)^2 + mean(vout*cosine*window)^2)/(
 print gain_db
 
 * case 3, 10 mVpp, FR released at the tone's peak
-* The run lasts until the restore switch gate has reached VDD at ss_cold, and
-* the THD code reads the last two periods. A 50 us step (200 points a period)
-* keeps the 0.6 s run short.
+* The run lasts until the restore switch gate has reached VDD at ss_cold. The
+* step of the gate after release is decided within a few us, so the maximum
+* time step is 5 us throughout.
 alterparam ep_dc=0.9
 alterparam en_dc=0.9
 alterparam amplitude=2.5m
-alterparam release=12.5m
+alterparam phase=144
 reset
-tran 50u 600m 0 50u
+tran 5u 600m 0 5u
 let vout = v(outp) - v(outn)
 meas tran vout_max max vout from=580m to=600m
 meas tran vout_min min vout from=580m to=600m
 meas tran gate_v find v(xf.xd.restore_gate) at=580m
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) v(ep) v(en)
+let window = (time ge 26m) * (time lt 46m)
+let sine   = sin(2*pi*100*time)
+let cosine = cos(2*pi*100*time)
+let vout   = v(outp) - v(outn)
+let vin    = v(ep) - v(en)
+let vout   = vout - mean(vout*window)/mean(window)
+let vin    = vin - mean(vin*window)/mean(window)
+let full_gain_db = 10*log10((mean(vout*sine*window)^2 + mean(vout*cosine*window)^2)/(mean(vin*sine*window)^2 + mean(vin*cosine*window)^2))
+print full_gain_db
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -126,3 +126,52 @@ nodes fell to 0.05 V, and with small chain devices the reverse drain junctions
 could not carry the well leakage even at gmin 1e-15. The chain devices were
 widened, the well diodes moved to bench leak, and row well_leak_shift holds
 the shift at ff_hot (88 mV against 100 mV).
+
+4. Review of the restore release
+================================
+
+restore_ramp is a block that the plan did not have, so it was reviewed in the
+same way by a reader who had no part in it, with the specification, the plan
+and the change. The reader ran short simulations to show each case. The
+findings are listed below with their status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR1
+     - ss_cold, 10 mVpp tone released at its peak: the gain 20 ms after FR is
+       37.2 dB and THD is -18.7 dB from 20 ms to 40 ms, because during the ramp
+       the restore switches conduct with the output swing, while the replica
+       that sets the step sits at VCM
+     - serious
+     - open: gates bootstrapped to each pair's n-well
+     - bench restore, case 3, rows restore_full_gain and restore_early_thd
+       (listed in signoff/pending); row restore_settled_thd holds THD 0.2 s
+       after release
+   * - RR2
+     - case 3 ran with a 50 us step, which moved the gate level after the
+       step by 125 mV at ff_hot and gave -70.9 dB where a 5 us step gives
+       -82.5 dB
+     - minor
+     - case 3 runs with a 5 us maximum step
+     - bench restore, row restore_release_thd
+   * - RR3
+     - fs 1.62 V 70 C (low passives): THD -58.1 dB and -12 mV of headroom on
+       the OTA's PMOS bias cascode; the same at ss 1.62 V 70 C with typical
+       passives (-58.9 dB), present before the change
+     - serious
+     - see section 5
+     - bench thd and bench margin at the crossings (section 5)
+
+The reader also checked, and found to hold: FR pulses from 2 ms to 15 ms and
+FR asserted again during the step or the ramp, power-up on 10 us and 1 ms
+ramps with RST_N low, the comparator down to VCM of 0.35 V, the gate within
+2 mV of VDD in normal mode at 70 C (lower corner 0.74 Hz), a 60 mV
+replica-to-switch offset (gain 39.41 dB at ss_cold), and every device inside
+its model bin with its junction areas given.

@@ -175,6 +175,35 @@ def test_post_fails_on_garbled_data(capsys, tmp_path, text, message):
     assert code != 0 and "thd_db" not in out and message in err
 
 
+def write_record(folder, periods_clean, periods_distorted, level_db=-40):
+    """Distorted periods first, clean periods after, 400 points a period of 100 Hz."""
+    rate = 400 * FUNDAMENTAL
+    time = np.arange(int((periods_clean + periods_distorted) * 400)) / rate
+    signal = np.sin(2 * math.pi * FUNDAMENTAL * time)
+    early = time < periods_distorted / FUNDAMENTAL
+    signal[early] += 10 ** (level_db / 20) * np.sin(3 * 2 * math.pi * FUNDAMENTAL * time[early])
+    lines = [" time vout"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, signal)]
+    (folder / "early.txt").write_text("\n".join(lines) + "\n")
+    return periods_distorted / FUNDAMENTAL
+
+
+def test_post_reads_the_periods_before_end(capsys, tmp_path):
+    end = write_record(tmp_path, periods_clean=4, periods_distorted=3)
+    code, out, _ = run_post(capsys, "--dir", str(tmp_path), "--file", "early.txt", "--end", f"{end}", "--name", "early_thd_db")
+    assert code == 0
+    assert figure(out, "early_thd_db") == pytest.approx(-40, abs=0.1)
+    code, out, _ = run_post(capsys, "--dir", str(tmp_path), "--file", "early.txt", "--name", "late_thd_db")
+    assert code == 0
+    assert figure(out, "late_thd_db") < -100
+
+
+@pytest.mark.parametrize("end", ["-1", "1", "0.005"])
+def test_post_fails_on_an_end_outside_the_record_or_too_early(capsys, tmp_path, end):
+    write_record(tmp_path, periods_clean=4, periods_distorted=3)
+    code, out, err = run_post(capsys, "--dir", str(tmp_path), "--file", "early.txt", "--end", end)
+    assert code != 0 and "thd_db" not in out and err
+
+
 def test_post_runs_as_a_module():
     environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "thd_h3"))
     environment.pop("THD_FUNDAMENTAL_HZ", None)

@@ -98,3 +98,30 @@ Scratch runs without the sign-off start-up file gave THD near -56 dB at
 ss_cold for a circuit that reads -91 dB under signoff. The kit needs
 `set ngbehavior=hsa`, so hand runs must use the `.spiceinit` that signoff
 writes (through SPICE_USERINIT_DIR).
+
+## 5. Findings of the review
+
+A 10 mVpp tone at the release exposed what the 1 mVpp gain cases could not.
+During the ramp the restore switches near the output see their sources move
+with the output swing, up to 0.2 V above the replica at VCM, and conduct a
+few hundred times more at the signal peaks. The loop then compresses the
+signal until the gate clears VCM plus the swing. Case 3 now reads the gain 20
+ms after FR and the THD over three windows, from the run of bench restore at
+the three corners.
+
+| corner | gain 20 ms after FR | THD 20 ms to 40 ms after FR | THD ending 0.2 s after release | THD after the ramp |
+| --- | --- | --- | --- | --- |
+| tt | 39.74 dB | -24.0 dB | -87.4 dB | -87.4 dB |
+| ss_cold | 37.18 dB | -18.7 dB | -91.7 dB | -93.3 dB |
+| ff_hot | 39.96 dB | -52.5 dB | -82.1 dB | -82.5 dB |
+
+THD first meets -60 dB about 0.10 s after release at tt, 0.16 s at ss_cold and
+0.06 s at ff_hot (two-period windows of the same records, moved in 20 ms
+steps). A gate bootstrapped to each pair's n-well would take the signal out of
+the switches' source-gate voltage, and is the fix proposed for the next
+attempt.
+
+The same review found that the 50 us step of case 3 set the gate level after
+the step 125 mV too high at ff_hot, so the 0.3 V offset and the -70.9 dB of
+attempt 2 were largely numerical. Case 3 now runs with a 5 us maximum step and
+reads -82.5 dB at ff_hot.
