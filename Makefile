@@ -9,7 +9,7 @@ CONFIG  := signoff/maplead.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists check-generated unit signoff test top clean
+.PHONY: all netlists check-generated unit signoff test top crossings clean
 
 all: netlists
 
@@ -52,6 +52,10 @@ test: check-generated unit signoff
 # whole front end at the typical corner
 top:
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --out build/sim/top
+
+# short benches at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -8,8 +8,8 @@
 * Tail bias from IBP
 * ------------------------------------------------------------------------------
 
-* The tails are wide to keep their saturation voltage near 75 mV, because at
-* ss, 1.62 V, 70 C they get only 0.15 V.
+* The tails are wide to keep their saturation voltage near 75 mV, because with
+* the slow lvt threshold at 1.62 V and 70 C they get only 0.16 V.
 XPB    IBP    IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=60   l=10 nf=4  ad=8.7   as=13.05 pd=61.16 ps=91.74  $ unit, 0.5 uA
 XTA    taila  IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120  l=10 nf=8  ad=17.4  as=21.75 pd=122.3 ps=152.9  $ 2 units, 1 uA
 XTB    tailb  IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120  l=10 nf=8  ad=17.4  as=21.75 pd=122.3 ps=152.9  $ 2 units, 1 uA
@@ -20,12 +20,14 @@ CIB    IBP    VSS   5f                                                          
 * ------------------------------------------------------------------------------
 
 * Each pair has its own n-well on its tail, so the stack holds VCM, one
-* source-gate voltage and the tail. The overdrive (0.2 V) is the most that fits
-* at ss, 1.62 V, 70 C, where VCM is 0.80 V.
-XSAO   sum    OUTP  taila  taila  sky130_fd_pr__pfet_01v8_lvt w=10   l=16 nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
-XSAR   CMC    VCM   taila  taila  sky130_fd_pr__pfet_01v8_lvt w=10   l=16 nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
-XSBO   sum    OUTN  tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=10   l=16 nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
-XSBR   CMC    VCM   tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=10   l=16 nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+* source-gate voltage and the tail. The overdrive stays near 0.2 V for the
+* sense range. L 1 puts the threshold nearly 60 mV below that of L 16, which
+* the tails need at 70 C, where VCM is 0.80 V and the reference side carries
+* the whole tail at the signal peaks.
+XSAO   sum    OUTP  taila  taila  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=1  nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
+XSAR   CMC    VCM   taila  taila  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=1  nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
+XSBO   sum    OUTN  tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=1  nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
+XSBR   CMC    VCM   tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=1  nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
 CTA    taila  VSS   5f                                                                                               $ wire load estimate
 CTB    tailb  VSS   5f                                                                                               $ wire load estimate
 

@@ -8,24 +8,32 @@
 * PMOS bias from IBP
 * ------------------------------------------------------------------------------
 
-* IBP is the PMOS cascode gate. XRBP lifts VBP above it, so that one 0.5 uA
-* current sets both gates, and its drop (0.22 V) becomes the source-drain
-* voltage of XPB1 and of every top current source.
+* IBP is the PMOS cascode gate. XRBP lifts vbp above it, so that one 0.5 uA
+* current sets both gates. Its length splits the headroom between XPB2, which
+* has least at 70 C with the fast lvt threshold and low resistors, and XPB1
+* with the top sources, which have least at 0 C. Both keep 65 mV or more at
+* 1.62 V.
 XPB1   nbp    vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=7.5  l=10 nf=1  ad=2.175 as=2.175 pd=15.58 ps=15.58  $ unit source, 0.5 uA
-XPB2   vbp    IBP   nbp    VDD    sky130_fd_pr__pfet_01v8_lvt w=6    l=2  nf=1  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ unit cascode, density of XPCP
-XRBP   vbp    IBP   VSS           sky130_fd_pr__res_high_po   w=0.35 l=480
+XPB2   vbp    IBP   nbp    VDD    sky130_fd_pr__pfet_01v8_lvt w=12   l=2  nf=1  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ unit cascode, wide for a low Vdsat
+XRBP   vbp    IBP   VSS           sky130_fd_pr__res_high_po   w=0.35 l=300                                           $ 0.14 V at tt
 CBP    vbp    VSS   5f                                                                                               $ wire load estimate
 CCP    IBP    VSS   5f                                                                                               $ wire load estimate
 
 * ------------------------------------------------------------------------------
-* NMOS bias from IBN
+* NMOS bias
 * ------------------------------------------------------------------------------
 
-* IBN is the NMOS cascode gate, 0.21 V above VBN through XRBN. XRDB1 to XRDB7
-* are seven segments equal to XRDP, heads included, so the sink ratio is exact.
+* The sink reference takes its 0.5 uA from a PMOS unit beside XPB1, not from
+* IBN. The two bias pins differ by up to 5% at the skewed corners, and the trim
+* would have to absorb seven times that difference as a common-mode error.
+XPB3   nbr    vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=7.5  l=10 nf=1  ad=2.175 as=2.175 pd=15.58 ps=15.58  $ unit source, 0.5 uA
+XPB4   vbn    IBP   nbr    VDD    sky130_fd_pr__pfet_01v8_lvt w=12   l=2  nf=1  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ as XPB2
+CBR    nbr    VSS   5f                                                                                               $ wire load estimate
+
+* XRDB1 to XRDB7 are seven segments equal to XRDP, heads included, so the sink
+* ratio is exact.
 XNB1   nbn    vbn   dbn    VSS    sky130_fd_pr__nfet_01v8     w=33   l=20 nf=1  ad=9.57  as=9.57  pd=66.58 ps=66.58  $ unit sink, 0.5 uA
 XNB2   vbn    IBN   nbn    VSS    sky130_fd_pr__nfet_01v8     w=8    l=4  nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ unit cascode, density of XNCP
-XRBN   IBN    vbn   VSS           sky130_fd_pr__res_high_po   w=0.35 l=420
 XRDB1  dbn    db1   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
 XRDB2  db1    db2   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
 XRDB3  db2    db3   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
@@ -34,6 +42,12 @@ XRDB5  db4    db5   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
 XRDB6  db5    db6   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
 XRDB7  db6    VSS   VSS           sky130_fd_pr__res_high_po   w=0.35 l=20
 CBN    vbn    VSS   5f                                                                                               $ wire load estimate
+
+* NMOS cascode gate
+* IBN only sets the cascode gates, about 0.2 V above vbn, so an error in its
+* current moves the folding nodes by a few millivolts and sets no current.
+XRBN   IBN    gbn   VSS           sky130_fd_pr__res_high_po   w=0.35 l=600                                           $ 0.3 V, the XRDB drop plus 0.2 V
+XNB3   gbn    gbn   VSS    VSS    sky130_fd_pr__nfet_01v8     w=33   l=20 nf=1  ad=9.57  as=9.57  pd=66.58 ps=66.58  $ as XNB1
 CCN    IBN    VSS   5f                                                                                               $ wire load estimate
 
 * ------------------------------------------------------------------------------
@@ -53,8 +67,8 @@ CTL    tail   VSS   5f                                                          
 
 * Each side is nine units of W 33 L 20 (6000 um2). Seven carry the fixed 3.5 uA
 * over a 70 mV res_high_po degeneration, which cuts their flicker noise about
-* six times. XRBN leaves the sink itself about 0.17 V, so the folding node
-* stays near 0.24 V and the low output swing keeps its margin.
+* six times. The cascode gate leaves the sink itself about 0.17 V, so the
+* folding node stays near 0.24 V and the low output swing keeps its margin.
 * The other two units are the 1 uA trim, driven by CMC.
 XSP    foldp  vbn   degp   VSS    sky130_fd_pr__nfet_01v8     w=231  l=20 nf=7  ad=38.28 as=38.28 pd=266.3 ps=266.3  $ 7 units, 3.5 uA
 XSN    foldn  vbn   degn   VSS    sky130_fd_pr__nfet_01v8     w=231  l=20 nf=7  ad=38.28 as=38.28 pd=266.3 ps=266.3  $ 7 units, 3.5 uA
@@ -71,8 +85,8 @@ CFN    foldn  VSS   5f                                                          
 
 XNCP   OUTP   IBN   foldp  VSS    sky130_fd_pr__nfet_01v8     w=24   l=4  nf=3  ad=4.64  as=4.64  pd=33.16 ps=33.16  $ 3 units, 1.5 uA
 XNCN   OUTN   IBN   foldn  VSS    sky130_fd_pr__nfet_01v8     w=24   l=4  nf=3  ad=4.64  as=4.64  pd=33.16 ps=33.16  $ 3 units, 1.5 uA
-XPCP   OUTP   IBP   srcp   VDD    sky130_fd_pr__pfet_01v8_lvt w=18   l=2  nf=3  ad=3.48  as=3.48  pd=25.16 ps=25.16  $ 3 units, 1.5 uA
-XPCN   OUTN   IBP   srcn   VDD    sky130_fd_pr__pfet_01v8_lvt w=18   l=2  nf=3  ad=3.48  as=3.48  pd=25.16 ps=25.16  $ 3 units, 1.5 uA
+XPCP   OUTP   IBP   srcp   VDD    sky130_fd_pr__pfet_01v8_lvt w=36   l=2  nf=3  ad=6.96  as=6.96  pd=49.16 ps=49.16  $ 3 units of XPB2, 1.5 uA
+XPCN   OUTN   IBP   srcn   VDD    sky130_fd_pr__pfet_01v8_lvt w=36   l=2  nf=3  ad=6.96  as=6.96  pd=49.16 ps=49.16  $ 3 units of XPB2, 1.5 uA
 XPSP   srcp   vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=22.5 l=10 nf=3  ad=4.35  as=4.35  pd=31.16 ps=31.16  $ 3 units, 1.5 uA
 XPSN   srcn   vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=22.5 l=10 nf=3  ad=4.35  as=4.35  pd=31.16 ps=31.16  $ 3 units, 1.5 uA
 COP    OUTP   VSS   10f                                                                                              $ wire load estimate

@@ -166,8 +166,11 @@ findings are listed below with their status.
        the OTA's PMOS bias cascode; the same at ss 1.62 V 70 C with typical
        passives (-58.9 dB), present before the change
      - serious
-     - see section 5
-     - bench thd and bench margin at the crossings (section 5)
+     - OTA sink reference taken from the PMOS mirror, shorter XRBP and wider
+       PMOS cascodes; cmfb sense pairs W 0.65 L 1 (fs 1.62 V 70 C now
+       -73.5 dB and 67 mV)
+     - bench thd and bench margin at eight crossings, `make crossings`,
+       recorded in "Crossings of the ranges"
 
 The reader also checked, and found to hold: FR pulses from 2 ms to 15 ms and
 FR asserted again during the step or the ramp, power-up on 10 us and 1 ms

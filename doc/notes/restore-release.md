@@ -125,3 +125,8 @@ The same review found that the 50 us step of case 3 set the gate level after
 the step 125 mV too high at ff_hot, so the 0.3 V offset and the -70.9 dB of
 attempt 2 were largely numerical. Case 3 now runs with a 5 us maximum step and
 reads -82.5 dB at ff_hot.
+
+After the OTA and cmfb changes for the crossings, the whole sign-off run reads
+a gain 20 ms after FR of 37.7 dB at ss_cold and 39.9 dB at tt and ff_hot, and
+THD from 20 ms to 40 ms of -19.5 dB, -26.1 dB and -58.3 dB. Two periods ending
+0.2 s after release read -85.6 dB, -85.6 dB and -78.9 dB.
