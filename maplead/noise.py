@@ -8,6 +8,7 @@ import re
 import numpy as np
 
 from maplead import read_wrdata
+from maplead.thd import as_record
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -29,22 +30,8 @@ GROUPS = [
 OTHER = "other"
 
 
-def _vector(values, name):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not numeric") from None
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name} is empty or not one-dimensional")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
-
-
 def _frequency(frequency):
-    frequency = _vector(frequency, "frequency")
+    frequency = as_record(frequency, "frequency")
     if frequency.size < 2:
         raise ValueError("frequency grid needs at least two points")
     if np.any(frequency <= 0):
@@ -69,7 +56,7 @@ def _log_interp(point, frequency, density):
 def integrate_uv(frequency, density, band=BAND_HZ):
     """uVrms of a density in V/rtHz over the band, trapezoid on the power density."""
     frequency = _frequency(frequency)
-    density = _vector(density, "density")
+    density = as_record(density, "density")
     if density.size != frequency.size:
         raise ValueError(f"density has {density.size} points but frequency has {frequency.size}")
     if np.any(density < 0):
@@ -90,13 +77,13 @@ def integrate_uv(frequency, density, band=BAND_HZ):
 
 def pseudo_density(conductances, temperature_c, transimpedance, gain):
     """Input-referred density in V/rtHz of the thermal noise 4kTG of each pseudo-resistor."""
-    transimpedance = _vector(transimpedance, "transimpedance")
-    gain = _vector(gain, "gain")
+    transimpedance = as_record(transimpedance, "transimpedance")
+    gain = as_record(gain, "gain")
     if transimpedance.size != gain.size:
         raise ValueError(f"transimpedance has {transimpedance.size} points but gain has {gain.size}")
     if np.any(gain == 0):
         raise ValueError("gain is zero at some frequency")
-    conductances = _vector(conductances, "conductance")
+    conductances = as_record(conductances, "conductance")
     if np.any(conductances < 0):
         raise ValueError("conductance must not be negative")
     kelvin = float(temperature_c) + KELVIN
@@ -108,7 +95,7 @@ def pseudo_density(conductances, temperature_c, transimpedance, gain):
 
 def with_pseudo(density, conductances, temperature_c, transimpedance, gain):
     """Simulated input density with the pseudo-resistor term added in power."""
-    density = _vector(density, "density")
+    density = as_record(density, "density")
     extra = pseudo_density(conductances, temperature_c, transimpedance, gain)
     if extra.size != density.size:
         raise ValueError(f"density has {density.size} points but the transfer has {extra.size}")
@@ -121,7 +108,7 @@ def read_noise(path):
     frequency, density, transimpedance, gain = table.T
     _frequency(frequency)
     for values, name in ((density, "inoise"), (transimpedance, "zt"), (gain, "gain")):
-        _vector(values, f"{path} column {name}")
+        as_record(values, f"{path} column {name}")
     return frequency, density, transimpedance, gain
 
 

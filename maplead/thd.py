@@ -10,7 +10,7 @@ HARMONICS = 10
 POINTS_PER_PERIOD = 1000
 
 
-def _record(values, name="record"):
+def as_record(values, name="record"):
     if values is None:
         raise ValueError(f"{name} is missing")
     try:
@@ -38,7 +38,7 @@ def _positive(value, name):
 
 def thd_db(values, sample_rate, fundamental_hz, harmonics=HARMONICS):
     """THD in dB of harmonics 2..harmonics over the fundamental, on the last whole periods of a uniform record."""
-    values = _record(values)
+    values = as_record(values)
     sample_rate = _positive(sample_rate, "sample rate")
     fundamental_hz = _positive(fundamental_hz, "fundamental")
     if int(harmonics) != harmonics or harmonics < 2:
@@ -77,8 +77,8 @@ def thd_db(values, sample_rate, fundamental_hz, harmonics=HARMONICS):
 def resample_periods(times, values, fundamental_hz, periods=2, points_per_period=POINTS_PER_PERIOD,
                      harmonics=HARMONICS):
     """Uniform samples and their rate over the last whole periods of a transient, by linear interpolation."""
-    times = _record(times, "time record")
-    values = _record(values, "value record")
+    times = as_record(times, "time record")
+    values = as_record(values, "value record")
     fundamental_hz = _positive(fundamental_hz, "fundamental")
     if times.size != values.size:
         raise ValueError(f"time record has {times.size} points but value record has {values.size}")
