@@ -91,10 +91,4 @@ xms1   start ngate VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.12
 xms2   start ngate VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ overpowers xms1 once the core runs
 xms3   pgate start VSS VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pgate down while start is high
 
-* wire load estimate
-cw1    pgate    VSS  5f
-cw2    ngate    VSS  5f
-cw3    emitter8 VSS  5f
-cw4    sinkgate VSS  5f
-
 .ends bias

@@ -8,8 +8,7 @@ unit draws its own mismatch."""
 import pathlib
 import sys
 
-UNIT_UM = 15.66          # 15.81 um drawn plus the model's 0.15 um, 0.5 pF at 2 fF/um2
-BOTTOM_PLATE_F = 5e-15   # met3 plate to substrate, per unit (estimate)
+UNIT_UM = 15.66          # 0.5 pF at 2 fF/um2 with the model's fringe
 
 # name, units, bottom-plate node, top-plate node
 GROUPS = [
@@ -40,15 +39,6 @@ def netlist():
         for index in range(units):
             lines.append(f"x{name}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}")
         lines.append("")
-    lines.append("* bottom-plate and wire load estimate")
-    for node in ("AP", "AN", "BP", "BN", "OUTP", "OUTN"):
-        units = sum(group[1] for group in GROUPS if group[2] == node)
-        lines.append(f"cbp_{node.lower()} {node} VSS {units * BOTTOM_PLATE_F * 1e15:g}f")
-    lines.append("cwxp XP VSS 100f")
-    lines.append("cwxn XN VSS 100f")
-    lines.append("ccfp XP OUTN 2f")
-    lines.append("ccfn XN OUTP 2f")
-    lines.append("")
     lines.append(".ends cap_array")
     return "\n".join(lines) + "\n"
 

@@ -13,7 +13,6 @@
 XPB    IBP    IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=60   l=10 nf=4  ad=8.7   as=13.05 pd=61.16 ps=91.74  $ unit, 0.5 uA
 XTA    taila  IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120  l=10 nf=8  ad=17.4  as=21.75 pd=122.3 ps=152.9  $ 2 units, 1 uA
 XTB    tailb  IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120  l=10 nf=8  ad=17.4  as=21.75 pd=122.3 ps=152.9  $ 2 units, 1 uA
-CIB    IBP    VSS   5f                                                                                               $ wire load estimate
 
 * ------------------------------------------------------------------------------
 * Sense pairs
@@ -28,22 +27,14 @@ XSAO   sum    OUTP  taila  taila  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=1  nf=1  
 XSAR   CMC    VCM   taila  taila  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=1  nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
 XSBO   sum    OUTN  tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=1  nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
 XSBR   CMC    VCM   tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=1  nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
-CTA    taila  VSS   5f                                                                                               $ wire load estimate
-CTB    tailb  VSS   5f                                                                                               $ wire load estimate
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 
-* XDC is the reference of the OTA trim sinks and matches one of them. The wide
-* lvt device above it holds its drain near the 0.2 V that the trim sinks see,
-* to avoid a mirror error that would offset the output common mode. XDSC and
-* XDS load the other side of each pair in the same way.
-XDCC   CMC    CMC   dcm    VSS    sky130_fd_pr__nfet_01v8_lvt w=100  l=2  nf=2  ad=14.5  as=29    pd=100.6 ps=201.2  $ self-cascode, 15 times XDC
-XDC    dcm    CMC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=66   l=20 nf=2  ad=9.57  as=19.14 pd=66.58 ps=133.2  $ 1 uA at balance
+* CMC is loaded by the trim reference in ota. XDSC and XDS load the other side
+* of each pair in the same way, so both sides sit at the same drain voltage.
 XDSC   sum    sum   dsm    VSS    sky130_fd_pr__nfet_01v8_lvt w=100  l=2  nf=2  ad=14.5  as=29    pd=100.6 ps=201.2  $ matches XDCC
 XDS    dsm    sum   VSS    VSS    sky130_fd_pr__nfet_01v8     w=66   l=20 nf=2  ad=9.57  as=19.14 pd=66.58 ps=133.2  $ matches XDC
-CSM    sum    VSS   5f                                                                                               $ wire load estimate
-CCM    CMC    VSS   10f                                                                                              $ wire load estimate
 
 .ends cmfb
