@@ -31,13 +31,14 @@ op
 let vcm_v = v(xf.xd.vcm)
 print vcm_v
 
-* default gmin, which only adds conductance, so its lower corner is the higher
+* Default gmin only adds conductance beside the pseudo-resistors, so its lower
+* corner is the higher one. The comparison with gmin 1e-15 is kept out of the
+* bench, because that operating point does not converge when cold.
 ac dec 20 1m 100k
 let response = db(v(outp) - v(outn))
 meas ac gain_db find response at=100
 let edge = gain_db - 3
 meas ac f_high_hz when response=$&edge fall=last
-set coarse_gain = "$&gain_db"
 if response[0] lt edge
   meas ac f_low_hz when response=$&edge rise=1
 else
@@ -46,21 +47,5 @@ else
   print f_low_hz
 end
 
-* gmin 1e-15 for the record. Its operating point rests on femtoampere
-* leakage balances, which take longer than any use to settle when cold.
-option gmin=1e-15
-ac dec 20 1m 100k
-let response = db(v(outp) - v(outn))
-meas ac gain_fine_db find response at=100
-let edge = gain_fine_db - 3
-if abs(gain_fine_db - $coarse_gain) gt 1
-  echo "note: at gmin 1e-15 the operating point leaves the summing nodes off VCM"
-else
-  if response[0] lt edge
-    meas ac f_low_gmin15_hz when response=$&edge rise=1
-  else
-    echo "note: at gmin 1e-15 no lower corner above 1 mHz"
-  end
-end
 .endc
 .end

@@ -16,11 +16,12 @@ Maplead bias start-up testbench
 vsupply  supply   0    pwl(0 0 {tramp} {vdd})
 rsupply  supply   vdd  1
 
-* device under test
+* device under test, its OTA current read in the lead
 xbias    vcm  ibp_ota  ibn_ota  ibp_cmfb  ibp_rel  vdd  0  bias
+vibn     ibn_ota  ibn_load  0
 
 * real load: the OTA and cmfb, summing nodes at VCM
-xota     vcm  vcm  outp  outn  cmc  ibp_ota  ibn_ota  vdd  0  ota
+xota     vcm  vcm  outp  outn  cmc  ibp_ota  ibn_load  vdd  0  ota
 xcmfb    outp outn vcm   cmc   ibp_cmfb  vdd  0  cmfb
 clp      outp 0  10p
 cln      outn 0  10p
@@ -33,16 +34,25 @@ rbus     vcm  bus  10k
 cbus     bus  0    20p
 rprobe   bus  0    1g
 
-.save v(supply) v(vcm) @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id]
+* start-up branch current, read on a replica of its pull-down xms2 whose gate
+* and drain follow the labelled nets ngate and start; the branch has no other
+* DC path, and a drawn cell's devices carry no schematic names
+erepg    repg   0  xbias.ngate  0  1
+erepd    repd   0  xbias.start  0  1
+vrep     repd   repm  0
+xrep     repm   repg  0  0  sky130_fd_pr__nfet_01v8  w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.save v(supply) v(vcm) i(vibn) i(vrep)
 
 .control
 set num_threads=1
 option noinit
-let worst = 0
+let worst = -1
 let failures = 0
+let measured = 0
 
-* The PTAT current is read in the diode branch of the core, where the VCM
-* decoupling does not slow it. The time at which VDD passes 1.62 V is taken
+* The PTAT current is read as the OTA's bias current, which the VCM
+* decoupling does not slow. The time at which VDD passes 1.62 V is taken
 * 0.1 mV early, because at 1.62 V corners the ramp ends exactly there.
 foreach ramp 10e-6 1e-3
   alterparam tramp = $ramp
@@ -50,23 +60,29 @@ foreach ramp 10e-6 1e-3
   let stop = $ramp + 600e-6
   tran 0.1u $&stop 0 0.5u
 
-  let ibranch = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
-  let istart = abs(@m.xbias.xms1.msky130_fd_pr__pfet_01v8[id])
+  let ibranch = abs(i(vibn))
+  let istart = abs(i(vrep))
   let last = length(ibranch) - 1
   let ifinal = ibranch[last]
   let deviation = abs(ibranch - ifinal) - 0.02 * ifinal
+  let tpass = -1
+  let tsettle = -1
   meas tran tpass WHEN v(supply)=1.6199 CROSS=1
   meas tran tsettle WHEN deviation=0 CROSS=LAST
   let vfinal = v(vcm)[last]
   let vcm_deviation = abs(v(vcm) - vfinal) - 0.02 * vfinal
   meas tran tvcm WHEN vcm_deviation=0 CROSS=LAST
 
+  if tpass < 0 | tsettle < 0
+    echo "ramp $ramp s: a settling measure failed"
+    let failures = failures + 1
+  end
   let settle = (tsettle - tpass) * 1e6
   if settle < 0
     let settle = 0
   end
   * A core left in its zero state settles too, so a low final current fails the row.
-  if ifinal < 0.4e-6
+  if ifinal < 0.2e-6
     echo "ramp $ramp s: the core did not start"
     let failures = failures + 1
   end
@@ -78,12 +94,13 @@ foreach ramp 10e-6 1e-3
   if settle > worst
     let worst = settle
   end
+  let measured = measured + 1
   let ibias_ua = ifinal * 1e6
   let vcm_v = vfinal
   let istartup_na = istart[last] * 1e9
 end
 
-if failures > 0
+if failures > 0 | measured < 2
   echo "settle_us = failed"
 else
   echo "settle_us = $&worst"

@@ -153,3 +153,11 @@ def group(devices, gain, groups=GROUPS):
         name = next((name for name, pattern in groups if re.search(pattern, device)), OTHER)
         power[name] += volts ** 2
     return {name: 1e6 * math.sqrt(total) / gain for name, total in power.items()}
+
+
+def other_share(groups):
+    """Share of the grouped noise power that fell into no named group."""
+    total = sum(value ** 2 for value in groups.values())
+    if total <= 0:
+        raise ValueError("no device noise to group")
+    return groups.get(OTHER, 0.0) ** 2 / total

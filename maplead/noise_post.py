@@ -9,10 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-from maplead.noise import contributions, group, integrate_uv, pseudo_density, read_figures, read_noise, with_pseudo
+from maplead.noise import (contributions, group, integrate_uv, other_share, pseudo_density, read_figures, read_noise,
+                           with_pseudo)
 
 CONDUCTANCES = ("g_pseudo_p", "g_pseudo_n")
 MIDBAND_HZ = 100.0
+
+# An extracted cell's devices lose their schematic names and fall into
+# "other", so the groups are printed only while that share stays small.
+OTHER_SHARE_MAX = 0.10
 
 
 def main(arguments=None):
@@ -50,6 +55,11 @@ def main(arguments=None):
         if devices:
             midband = float(np.interp(np.log(MIDBAND_HZ), np.log(frequency), gain))
             groups = group(devices, midband)
+            share = other_share(groups)
+            if share > OTHER_SHARE_MAX:
+                print(f"note: noise_post: {100 * share:.0f}% of the device noise has no schematic name,"
+                      " so no device groups are printed; take them from a schematic run", file=sys.stderr)
+                groups = {}
     except ValueError as error:
         print(f"error: noise_post: {error}", file=sys.stderr)
         return 1

@@ -12,8 +12,8 @@ import numpy as np
 import pytest
 
 from maplead import noise_post
-from maplead.noise import (BOLTZMANN, contributions, group, integrate_uv, pseudo_density, read_figures,
-                           read_noise, with_pseudo)
+from maplead.noise import (BOLTZMANN, contributions, group, integrate_uv, other_share, pseudo_density,
+                           read_figures, read_noise, with_pseudo)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -256,6 +256,29 @@ def test_post_on_the_white_case(capsys):
     assert figures["noise_input_pair_uv"] == pytest.approx(5.0)
     assert figures["noise_folding_sinks_uv"] == pytest.approx(2.0)
     assert figures["noise_source_resistors_uv"] == pytest.approx(1.0)
+
+
+def test_post_drops_the_groups_of_an_extracted_cell(capsys):
+    code, figures, err = run_post(capsys, "--dir", str(CASES / "noise_extracted"), "--temp", "27")
+    _, schematic, _ = run_post(capsys, "--dir", str(CASES / "noise_white"), "--temp", "27")
+    assert code == 0
+    assert figures["vin_uv"] == pytest.approx(schematic["vin_uv"])
+    assert not any(name.startswith("noise_") for name in figures)
+    assert "no schematic name" in err
+
+
+@pytest.mark.parametrize("groups, share", [
+    ({"input_pair": 3.0, "other": 4.0}, 0.64),
+    ({"other": 3.0, "input_pair": 4.0}, 0.36),
+    ({"input_pair": 3.0}, 0.0),
+])
+def test_other_share_is_a_power_share(groups, share):
+    assert other_share(groups) == pytest.approx(share)
+
+
+def test_other_share_of_nothing_fails():
+    with pytest.raises(ValueError, match="no device noise"):
+        other_share({"input_pair": 0.0, "other": 0.0})
 
 
 def test_post_follows_the_temperature(capsys):

@@ -85,6 +85,13 @@ def noise_case():
     ]
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
+    # The same, with the OTA extracted: its devices renumbered as Magic writes them
+    extracted = HERE / "noise_extracted"
+    extracted.mkdir(exist_ok=True)
+    (extracted / "noise.txt").write_text((folder / "noise.txt").read_text())
+    renamed = "\n".join(log).replace(".xip.", ".x0.").replace(".xin.", ".x1.").replace(".xsp.", ".x2.")
+    (extracted / "run.log").write_text(renamed + "\n")
+
 
 if __name__ == "__main__":
     thd_cases()

@@ -37,6 +37,12 @@ nodes away from VCM (gain -27 dB to -38 dB in that run). The currents that set
 those nodes are below 1e-18 A, so the state that such an operating point
 describes would take longer than any use of the part to reach. Bench ac judges
 the lower corner from the default gmin, which only adds conductance and so
-gives the higher corner, and prints the corner at gmin 1e-15 where its
-operating point holds (70 C and 27 C). Bench leak is judged at ff_hot only,
-because at ss_cold its operating point also needs the transient start.
+gives the higher corner. Bench ac no longer runs the second sweep at
+gmin 1e-15, because an operating point that falls back to a transient start
+must not stand behind a printed figure. The comparison was run once by hand on
+the schematic at tt (deck of `signoff sim signoff/maplead.toml ac --corner tt`
+with a second operating point and sweep at gmin 1e-15 appended). At 70 C the
+lower corner is 0.652 Hz at the default gmin and 0.572 Hz at gmin 1e-15. At
+27 C and 0 C the gmin 1e-15 operating point failed gmin stepping, so no figure
+was taken there. Bench leak is judged at ff_hot only, because at ss_cold its
+operating point also needs the transient start.
