@@ -6,12 +6,13 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/maplead.toml
+CORE    := signoff/maplead_core.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists check-generated unit signoff test top crossings clean
+.PHONY: all netlists layout check-generated unit signoff test top crossings mismatch clean
 
-all: netlists
+all: netlists layout
 
 # ------------------------------------------------------------------------------
 # Generated netlists
@@ -38,20 +39,36 @@ check-generated:
 	cmp circuits/test_control.sp build/generated/test_control.sp
 
 # ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/core.py --out build/gds
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# both configurations run whole, and either one failing fails the target
+signoff: layout
+	status=0; \
+	$(SIGNOFF) run $(CORE) -j $(JOBS) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	exit $$status
 
 test: check-generated unit signoff
 
 # whole front end at the typical corner
 top:
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --out build/sim/top
+
+# 300 fixed mismatch seeds at tt, outside CI
+mismatch: layout
+	$(SIGNOFF) sim $(CONFIG) cmrr --corner tt --samples 300 --schematic -j $(JOBS) --out build/sim/mismatch_cmrr
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 -j $(JOBS) --out build/sim/mismatch_offset
 
 # short benches at the crossings of the ranges, outside CI
 crossings:

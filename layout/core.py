@@ -209,74 +209,217 @@ def place_fingers(fingers):
     return islands
 
 
-def mos_row(cell, spine, x0, y0, kind, w, l, fingers, rail, lvt=False, well=None, ports=()):
-    """Draws one row of fingers of width w and length l, its tap strip, its
-    gate channel below and its strip channel above. kind is "n" or "p"; rail
-    is the tap's net (the well net of a p row). Returns the row's top y."""
-    islands = place_fingers(fingers)
-    gate_nets = sorted({net for _, gates in islands for net in gates} - {rail})
-    strip_nets = sorted({net for strips, _ in islands for net in strips} - {rail})
+ROW_GAP    = 2.0
+TAP_COLUMN = 0.50
+TAP_SPACE  = 0.50
+RES_W      = 0.35
+TIE        = None   # a tap column in a finger list
 
-    # vertical plan: tap, rail track, gate channel, diffusion, strip channel
-    tap_y = y0
+
+# ------------------------------------------------------------------------------
+# Finger lists
+# ------------------------------------------------------------------------------
+
+def units(device, gate, drain, source, count=1):
+    return [Finger(device, gate, drain, source) for _ in range(count)]
+
+
+def dummy(rail):
+    return units("dummy", rail, rail, rail)
+
+
+def tapped(fingers):
+    """A tap column before, between and after single fingers."""
+    listed = [TIE]
+    for finger in fingers:
+        listed += [finger, TIE]
+    return listed
+
+
+def island_length(fingers):
+    if not fingers or fingers[0] is TIE:
+        return 0
+    strips = [fingers[0].source, fingers[0].drain]
+    for finger in fingers[1:]:
+        if finger is TIE:
+            break
+        if strips[-1] == finger.source:
+            strips.append(finger.drain)
+        elif strips[-1] == finger.drain:
+            strips.append(finger.source)
+        else:
+            break
+    return len(strips) - 1
+
+
+def orient(fingers):
+    """Flips the first finger of each new island when that lets more of the
+    following fingers share its diffusion."""
+    placed = []
+    last = None
+    for index, finger in enumerate(fingers):
+        if finger is TIE:
+            last = None
+            placed.append(finger)
+            continue
+        if last in (finger.source, finger.drain):
+            last = finger.drain if last == finger.source else finger.source
+            placed.append(finger)
+            continue
+        flipped = Finger(finger.device, finger.gate, finger.source, finger.drain)
+        rest = fingers[index + 1:]
+        if island_length([flipped] + rest) > island_length([finger] + rest):
+            finger = flipped
+        last = finger.drain
+        placed.append(finger)
+    return placed
+
+
+def segments(fingers):
+    """Splits a finger list at its tap columns. Returns the fingers between
+    columns and, for each, whether a column lies to its left."""
+    parts, part, column = [], [], False
+    for finger in fingers:
+        if finger is TIE:
+            if part:
+                parts.append((column, part))
+            part, column = [], True
+        else:
+            part.append(finger)
+    if part:
+        parts.append((column, part))
+    return parts, fingers[-1] is TIE
+
+
+def row_width(fingers, l):
+    parts, column_right = segments(fingers)
+    width = 0.5
+    for column, part in parts:
+        if column:
+            width += TAP_COLUMN + TAP_SPACE
+        for strips, gates in place_fingers(part):
+            width += len(strips) * STRIP + len(gates) * l + 0.5
+    if column_right:
+        width += TAP_COLUMN
+    return width
+
+
+def res_width(w, chains):
+    return 1.0 + sum(count * (w + RES_GAP) + CHAIN_GAP - RES_GAP for _, _, count in chains)
+
+
+# ------------------------------------------------------------------------------
+# MOS row with tap columns and a top tap
+# ------------------------------------------------------------------------------
+
+def tap_strip(cell, x_left, x_right, tap_y, implant):
     rail_y = snap(tap_y + TAP_H / 2)
-    gate_channel_top = snap(tap_y + TAP_H + 0.6 + TRACK_W / 2 + (len(gate_nets) - 1) * TRACK_PITCH)
-    gates = Channel(gate_nets, gate_channel_top, -TRACK_PITCH)
-    diff_y = snap(gate_channel_top + TRACK_W / 2 + 1.0)
-    strips_channel = Channel(strip_nets + [rail], diff_y + w + 0.8, TRACK_PITCH)
-
-    x = x0 + 0.5
-    x_left = x
-    strip_centres = []
-    for strips, gate_list in islands:
-        island_x0 = x
-        for index, net in enumerate(strips):
-            xc = x + STRIP / 2
-            strip_centres.append(xc)
-            strap_bottom, strap_top = li_strip_down(cell, xc, diff_y + 0.06, diff_y + w - 0.06, DIFF)
-            track_y = strips_channel.y[net]
-            rect(cell, MET1, xc - STRAP_W / 2, strap_bottom, xc + STRAP_W / 2, track_y + 0.16)
-            via1(cell, xc, track_y)
-            x += STRIP
-            if index < len(gate_list):
-                gate_net = gate_list[index]
-                rect(cell, POLY, x, snap(diff_y + GATE_CUT_Y - 0.165), x + l, diff_y + w + ENDCAP)
-                gc = x + l / 2
-                yc = diff_y + GATE_CUT_Y
-                square(cell, LICON, gc, yc, 0.17)
-                rect(cell, LI, gc - 0.085, yc - 0.165, gc + 0.085, yc + 0.165)
-                square(cell, MCON, gc, yc, 0.17)
-                track_y = gates.y.get(gate_net, rail_y)
-                rect(cell, MET1, gc - STRAP_W / 2, track_y - 0.16, gc + STRAP_W / 2, yc + 0.145)
-                via1(cell, gc, track_y)
-                x += l
-        rect(cell, DIFF, island_x0, diff_y, x, diff_y + w)
-        x += 0.5
-    x_right = x
-
-    # gate contact nitride along the row
-    rect(cell, NPC, x_left, diff_y + GATE_CUT_Y - 0.185, x_right, diff_y + GATE_CUT_Y + 0.185)
-
-    # implants
-    implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
-    rect(cell, implant, x_left - 0.625, diff_y - 0.125, x_right + 0.125, diff_y + w + 0.125)
-    if lvt:
-        rect(cell, LVTN, x_left - 0.68, diff_y - 0.18, x_right + 0.18, diff_y + w + 0.18)
-
-    # tap strip
     rect(cell, TAP, x_left, tap_y, x_right, tap_y + TAP_H)
-    rect(cell, tap_implant, x_left - 0.125, tap_y - 0.125, x_right + 0.125, tap_y + TAP_H + 0.125)
+    rect(cell, implant, x_left - 0.125, tap_y - 0.125, x_right + 0.125, tap_y + TAP_H + 0.125)
     for xc in contacts(x_left + 0.06, x_right - 0.06, 0.17, 0.17):
         square(cell, LICON, xc, rail_y, 0.17)
     rect(cell, LI, x_left + 0.06 - 0.08, rail_y - 0.085, x_right - 0.06 + 0.08, rail_y + 0.085)
     for xc in contacts(x_left, x_right, 0.17, 0.19):
         square(cell, MCON, xc, rail_y, 0.17)
     rect(cell, MET1, x_left - 0.1, rail_y - 0.145, x_right + 0.1, rail_y + 0.145)
+    return rail_y
+
+
+def mos_row(cell, spine, x0, y0, kind, w, l, fingers, rail, lvt=False, top_tap=False):
+    """One row of fingers of width w and length l: a tap strip below, the
+    gate channel, the diffusion and the strip channel above. Tap columns stand
+    where the finger list holds TIE, and a second tap strip above the channel
+    if top_tap, so that every diffusion lies within the 15 um latch-up reach
+    of a tap. kind is "n" or "p", rail the tap's net (a p row's well net).
+    Channel tracks follow the spine's column order. Returns the row's top y."""
+    parts, column_right = segments(fingers)
+    islands = [island for _, part in parts for island in place_fingers(part)]
+    gate_nets = sorted({net for _, gates in islands for net in gates} - {rail}, key=spine.x.get)
+    strip_nets = sorted({net for strips, _ in islands for net in strips} | {rail}, key=spine.x.get)
+
+    # vertical plan
+    tap_y = y0
+    rail_y = snap(tap_y + TAP_H / 2)
+    gate_channel_top = snap(tap_y + TAP_H + 0.6 + TRACK_W / 2 + (len(gate_nets) - 1) * TRACK_PITCH)
+    gates = Channel(gate_nets, gate_channel_top, -TRACK_PITCH)
+    diff_y = snap(gate_channel_top + TRACK_W / 2 + 1.0)
+    strips_channel = Channel(strip_nets, diff_y + w + 0.8, TRACK_PITCH)
+    implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+
+    x = x0 + 0.5
+    x_left = x
+    strip_centres, columns, spans = [], [], []
+
+    def column():
+        nonlocal x
+        columns.append(x)
+        x += TAP_COLUMN + TAP_SPACE
+
+    for has_column, part in parts:
+        if has_column:
+            column()
+        span_x0 = x
+        for strips, gate_list in place_fingers(part):
+            island_x0 = x
+            for index, net in enumerate(strips):
+                xc = x + STRIP / 2
+                strip_centres.append(xc)
+                strap_bottom, strap_top = li_strip_down(cell, xc, diff_y + 0.06, diff_y + w - 0.06, DIFF)
+                track_y = strips_channel.y[net]
+                rect(cell, MET1, xc - STRAP_W / 2, strap_bottom, xc + STRAP_W / 2, track_y + 0.16)
+                via1(cell, xc, track_y)
+                x += STRIP
+                if index < len(gate_list):
+                    gate_net = gate_list[index]
+                    rect(cell, POLY, x, snap(diff_y + GATE_CUT_Y - 0.165), x + l, diff_y + w + ENDCAP)
+                    gc = x + l / 2
+                    yc = diff_y + GATE_CUT_Y
+                    square(cell, LICON, gc, yc, 0.17)
+                    rect(cell, LI, gc - 0.085, yc - 0.165, gc + 0.085, yc + 0.165)
+                    square(cell, MCON, gc, yc, 0.17)
+                    track_y = gates.y.get(gate_net, rail_y)
+                    rect(cell, MET1, gc - STRAP_W / 2, track_y - 0.16, gc + STRAP_W / 2, yc + 0.145)
+                    via1(cell, gc, track_y)
+                    x += l
+            rect(cell, DIFF, island_x0, diff_y, x, diff_y + w)
+            x += 0.5
+        spans.append((span_x0, x - 0.5))
+    if column_right:
+        column()
+        x -= TAP_SPACE
+    x_right = x
+
+    # implants and gate contact nitride between the columns
+    for span_x0, span_x1 in spans:
+        rect(cell, NPC, span_x0, diff_y + GATE_CUT_Y - 0.185, span_x1, diff_y + GATE_CUT_Y + 0.185)
+        rect(cell, implant, span_x0 - 0.125, diff_y - 0.125, span_x1 + 0.125, diff_y + w + 0.125)
+        if lvt:
+            rect(cell, LVTN, span_x0 - 0.18, diff_y - 0.18, span_x1 + 0.18, diff_y + w + 0.18)
+
+    # tap strip and columns
+    tap_strip(cell, x_left, x_right, tap_y, tap_implant)
+    for column_x in columns:
+        xc = column_x + TAP_COLUMN / 2
+        rect(cell, TAP, column_x, tap_y, column_x + TAP_COLUMN, diff_y + w)
+        rect(cell, tap_implant, column_x - 0.125, tap_y, column_x + TAP_COLUMN + 0.125, diff_y + w + 0.125)
+        strap_bottom, strap_top = li_strip_down(cell, xc, diff_y + 0.06, diff_y + w - 0.06, TAP)
+        rect(cell, MET1, xc - STRAP_W / 2, rail_y, xc + STRAP_W / 2, strap_top)
+
+    # top tap strip
+    top = strips_channel.extent()[1]
+    well_top = diff_y + w + 0.4
+    if top_tap:
+        top_tap_y = snap(top + 0.5)
+        top_rail_y = tap_strip(cell, x_left, x_right, top_tap_y, tap_implant)
+        for xc in contacts(x_left, x_right, 0.15, 2.0):
+            square(cell, VIA1, xc, top_rail_y, 0.15)
+        spine.track(cell, rail, x_left - 0.3, top_rail_y)
+        well_top = top_tap_y + TAP_H + 0.4
+        top = well_top
 
     # well
-    top = strips_channel.extent()[1]
     if kind == "p":
-        rect(cell, NWELL, x_left - 0.9, tap_y - 0.4, x_right + 0.4, diff_y + w + 0.4)
+        rect(cell, NWELL, x_left - 0.9, tap_y - 0.4, x_right + 0.4, well_top)
 
     # tracks to the spine
     spine.track(cell, rail, x_left - 0.3, rail_y)
@@ -380,30 +523,274 @@ def res_row(cell, spine, x0, y0, w, l, chains, rail="VSS"):
 
 
 # ------------------------------------------------------------------------------
-# Cells
+# ota
 # ------------------------------------------------------------------------------
 
-def test_row():
-    """One small row of each kind, for the primitives' DRC."""
-    cell = gdstk.Cell("test_row")
-    spine = Spine(["VSS", "VDD", "a", "b", "g", "well"], 40)
-    fingers = [Finger("dummy", "VSS", "VSS", "VSS"),
-               Finger("m1", "g", "a", "VSS"), Finger("m1", "g", "a", "VSS"),
-               Finger("m2", "g", "b", "a"),
-               Finger("dummy", "VSS", "VSS", "VSS")]
-    top = mos_row(cell, spine, 0, 0, "n", 2.0, 1.0, fingers, "VSS")
-    fingers = [Finger("dummy", "well", "well", "well"),
-               Finger("m3", "g", "a", "well"), Finger("m3", "g", "a", "well"),
-               Finger("dummy", "well", "well", "well")]
-    mos_row(cell, spine, 0, top + 3.0, "p", 3.0, 4.0, fingers, "well", lvt=True)
-    top = mos_row(cell, spine, 0, top + 3.0, "p", 3.0, 4.0, fingers, "well", lvt=True) if False else top + 12
-    res_row(cell, spine, 0, top + 2.0, 0.35, 20, [("a", "b", 3), ("g", "VSS", 2)])
-    res_row(cell, spine, 0, top + 35.0, 0.69, 10, [("a", "b", 1)])
-    spine.draw(cell, ports=("VSS", "a", "b", "g", "well"))
+def ota_rows():
+    # P row A, W 7.5 L 10, tail source and bias units
+    row_a = (dummy("VDD")
+             + units("XPSP", "vbp", "srcp", "VDD", 3)
+             + units("XPB1", "vbp", "nbp", "VDD")
+             + units("XT", "vbp", "tail", "VDD", 12)
+             + units("XPB3", "vbp", "nbr", "VDD")
+             + units("XPSN", "vbp", "srcn", "VDD", 3)
+             + dummy("VDD"))
+
+    # P row B, W 12 L 2, cascodes
+    row_b = (dummy("VDD")
+             + units("XPCP", "IBP", "OUTP", "srcp", 3)
+             + units("XPB2", "IBP", "vbp", "nbp")
+             + units("XPB4", "IBP", "vbn", "nbr")
+             + units("XPCN", "IBP", "OUTN", "srcn", 3)
+             + dummy("VDD"))
+
+    # P row C, W 20 L 4, input pair ABBA by finger pairs
+    pair = {"A": units("XIP", "XP", "foldn", "tail", 2),
+            "B": units("XIN", "XN", "foldp", "tail", 2)}
+    row_c = dummy("tail")
+    for key in "ABBAABBAAB":
+        row_c += pair[key]
+    row_c += dummy("tail")
+
+    # N row D, W 33 L 20, folding sinks with trims and references in the centre
+    sink = {"P": units("XSP", "vbn", "foldp", "degp"),
+            "N": units("XSN", "vbn", "foldn", "degn")}
+    row_d = dummy("VSS")
+    for key in "PNPNPNP":
+        row_d += sink[key]
+    row_d += (units("XNB1", "vbn", "nbn", "dbn")
+              + units("XTP", "CMC", "foldp", "VSS")
+              + units("XTN", "CMC", "foldn", "VSS")
+              + units("XDC", "CMC", "dcm", "VSS", 2)
+              + units("XTN", "CMC", "foldn", "VSS")
+              + units("XTP", "CMC", "foldp", "VSS")
+              + units("XNB3", "gbn", "gbn", "VSS"))
+    for key in "NPNPNPN":
+        row_d += sink[key]
+    row_d = tapped(row_d + dummy("VSS"))
+
+    # N row E, W 8 L 4, cascodes
+    row_e = (dummy("VSS")
+             + units("XNCP", "IBN", "OUTP", "foldp", 3)
+             + units("XNB2", "IBN", "vbn", "nbn")
+             + units("XNCN", "IBN", "OUTN", "foldn", 3)
+             + dummy("VSS"))
+
+    # N row F, W 50 L 2 lvt, trim reference cascode
+    row_f = [TIE] + dummy("VSS") + units("XDCC", "CMC", "CMC", "dcm", 2) + dummy("VSS") + [TIE]
+
+    #        kind  w     l     fingers  rail    lvt    top tap
+    return [("n", 50.0, 2.0,  row_f,   "VSS",  True,  False),
+            ("n", 8.0,  4.0,  row_e,   "VSS",  False, False),
+            ("n", 33.0, 20.0, row_d,   "VSS",  False, False),
+            ("p", 20.0, 4.0,  row_c,   "tail", True,  True),
+            ("p", 12.0, 2.0,  row_b,   "VDD",  True,  False),
+            ("p", 7.5,  10.0, row_a,   "VDD",  True,  False)]
+
+
+OTA_RESISTORS = [(30.0, [("vbp", "IBP", 10), ("IBN", "gbn", 20)]),
+             (20.0, [("dbn", "VSS", 7), ("degp", "VSS", 1), ("degn", "VSS", 1)])]
+
+
+OTA_PORTS = ("XP", "XN", "OUTP", "OUTN", "CMC", "IBP", "IBN", "VDD", "VSS")
+
+# The spine puts the halves' nets either side of the rails, and each strip
+# channel takes the same order with its rail inside, so that foldp and foldn
+# (and OUTP and OUTN) never run side by side.
+OTA_NETS = ["nbp", "nbr", "IBP", "IBN", "dbn", "nbn", "gbn", "dcm", "vbp", "vbn", "CMC",
+              "XP", "srcp", "OUTP", "degp", "foldp",
+              "VSS", "VDD", "tail",
+              "foldn", "degn", "OUTN", "srcn", "XN"]
+
+def ota():
+    cell = gdstk.Cell("ota")
+    mos_rows = [(kind, w, l, orient(fingers), rail, lvt, top_tap)
+                for kind, w, l, fingers, rail, lvt, top_tap in ota_rows()]
+
+    # right edges aligned on the spine
+    widths = [row_width(fingers, l) for _, _, l, fingers, _, _, _ in mos_rows]
+    widths += [res_width(RES_W, chains) for _, chains in OTA_RESISTORS]
+    right = snap(max(widths))
+    spine = Spine(OTA_NETS, right + 2.0)
+
+    y = 0.0
+    for l, chains in OTA_RESISTORS:
+        x0 = snap(right - res_width(RES_W, chains))
+        y = snap(res_row(cell, spine, x0, y, RES_W, l, chains) + ROW_GAP)
+    for kind, w, l, fingers, rail, lvt, top_tap in mos_rows:
+        x0 = snap(right - row_width(fingers, l))
+        y = snap(mos_row(cell, spine, x0, y, kind, w, l, fingers, rail, lvt, top_tap) + ROW_GAP)
+
+    spine.draw(cell, ports=OTA_PORTS)
     return cell
 
 
-CELLS = {"test_row": test_row}
+# ------------------------------------------------------------------------------
+# cap_array
+# ------------------------------------------------------------------------------
+
+# Upper case is the P side (top plate XP), lower case its N twin (XN) at the
+# point-mirrored position. D is a dummy with both plates on VSS.
+PATTERN = [
+    "aAaAaAaaAaAaAaA",
+    "AbAaBaAbaABAaba",
+    "aAaAaAaAAaAaAaA",
+    "AaAaAaAAaAaAaAa",
+    "aAaAaAaaAaAaAaA",
+    "ABAaBaAbaABAaBa",
+    "aAaAaAaAAaAaAaA",
+    "DaAaAaFDfAaAaAD",
+    "aAaAaAaaAaAaAaA",
+    "AbAabaABaAbAaba",
+    "aAaAaAaAAaAaAaA",
+    "AaAaAaAaaAaAaAa",
+    "aAaAaAaaAaAaAaA",
+    "ABAabaABaAbAaBa",
+    "aAaAaAaAAaAaAaA",
+]
+
+# letter   bottom   top
+NETS = {
+    "A": ("AP",   "XP"),
+    "a": ("AN",   "XN"),
+    "B": ("BP",   "XP"),
+    "b": ("BN",   "XN"),
+    "F": ("OUTN", "XP"),
+    "f": ("OUTP", "XN"),
+    "D": ("VSS",  "VSS"),
+}
+
+# Channel lines from the top and spine columns from the array outwards. The
+# order is mirrored about VSS so that AP and AN see the same neighbours.
+BOTTOM_ORDER = ["AP", "BP", "OUTN", "VSS", "OUTP", "BN", "AN"]
+
+
+def unit_grid(pattern=PATTERN):
+    """Rows from the top as drawn, with the dummy ring added."""
+    width = len(pattern[0]) + 2
+    ring = "D" * width
+    return [ring] + ["D" + row + "D" for row in pattern] + [ring]
+
+
+def check_centroids(grid):
+    """Asserts the mirror twins and the centroids, and returns the counts.
+    Cf has one unit a side, so only the two together sit on the centre."""
+    rows, columns = len(grid), len(grid[0])
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    places = {}
+    for row, text in enumerate(grid):
+        for column, letter in enumerate(text):
+            twin = "D" if letter == "D" else letter.swapcase()
+            assert grid[rows - 1 - row][columns - 1 - column] == twin, (row, column)
+            places.setdefault(letter, []).append((column, row))
+
+    def centroid(points):
+        return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+
+    for letter, points in places.items():
+        if letter in "Ff":
+            continue
+        assert centroid(points) == centre, (letter, centroid(points))
+    assert centroid(places.get("F", []) + places.get("f", [])) == centre
+    return {letter: len(points) for letter, points in places.items()}
+
+
+UNIT       = 15.66   # capm side, the schematic's w and l
+MARGIN     = 0.20    # met3 plate past the capm
+CAP_PITCH_X = 17.70  # 2.04 um capm gap holds one met4 top-plate line
+CAP_PITCH_Y = 20.50  # 4.84 um capm gap holds the met2 channel
+LINE_W     = 0.50    # met4 top-plate line
+STUB_W     = 0.40
+TAB_W      = 0.40
+FIRST_LINE = 0.55    # plate edge to the first met2 line
+BAR_H      = 2.00    # met4 collectors
+SPINE_GAP  = 2.00    # plate edge to the first met3 column
+
+# Magic keeps unrelated met3 1.34 um from a capm (capm.11), far more than the
+# KLayout deck asks, so tab ends and spine columns are spaced to that.
+
+
+def plate_bottom(yc):
+    return yc - UNIT / 2 - MARGIN
+
+
+def unit(cell, xc, yc, line_y, top_line_x):
+    """One capm with its met3 plate, a tab down to its met2 line and the top
+    plate contact. top_line_x is None for a dummy."""
+    half = UNIT / 2
+    rect(cell, CAPM, xc - half, yc - half, xc + half, yc + half)
+    rect(cell, MET3, xc - half - MARGIN, yc - half - MARGIN, xc + half + MARGIN, yc + half + MARGIN)
+    bottom = plate_bottom(yc)
+    rect(cell, MET3, xc - TAB_W / 2, line_y, xc + TAB_W / 2, bottom + 0.1)
+    via2(cell, xc, line_y)
+    via3(cell, xc, yc)
+    if top_line_x is None:
+        # dummy top plate down to its own tab, clear of the capm
+        drop_y = bottom - 0.25
+        via3(cell, xc, drop_y)
+        rect(cell, MET4, xc - STUB_W / 2, drop_y, xc + STUB_W / 2, yc)
+    else:
+        rect(cell, MET4, xc, yc - STUB_W / 2, top_line_x, yc + STUB_W / 2)
+
+
+def cap_array(pattern=PATTERN, name="cap_array"):
+    grid = unit_grid(pattern)
+    check_centroids(grid)
+    cell = gdstk.Cell(name)
+    rows, columns = len(grid), len(grid[0])
+
+    def centre(row, column):
+        return column * CAP_PITCH_X, (rows - 1 - row) * CAP_PITCH_Y
+
+    def gap_x(gap):
+        return (gap - 0.5) * CAP_PITCH_X
+
+    # top-plate lines alternate XP and XN between the columns
+    gap_net = {gap: ("XP" if gap % 2 else "XN") for gap in range(1, columns)}
+    x_left, x_right = -UNIT / 2 - MARGIN, (columns - 1) * CAP_PITCH_X + UNIT / 2 + MARGIN
+    spine = Spine(BOTTOM_ORDER, x_right + SPINE_GAP)
+
+    # units and channels
+    for row, text in enumerate(grid):
+        nets = [net for net in BOTTOM_ORDER if any(NETS[letter][0] == net for letter in text)]
+        channel = Channel(nets, plate_bottom(centre(row, 0)[1]) - FIRST_LINE, -TRACK_PITCH)
+        for net, y in channel.y.items():
+            spine.track(cell, net, x_left - 0.5, y)
+        for column, letter in enumerate(text):
+            bottom, top = NETS[letter]
+            xc, yc = centre(row, column)
+            line_x = None
+            if top != "VSS":
+                line_x = gap_x(column) if gap_net[column] == top else gap_x(column + 1)
+            unit(cell, xc, yc, channel.y[bottom], line_x)
+
+    # top-plate lines and collectors
+    y_top = centre(0, 0)[1] + UNIT / 2 + MARGIN + 1.0
+    y_bottom = plate_bottom(centre(rows - 1, 0)[1]) - FIRST_LINE - 1.5
+    y_high, y_low = centre(1, 0)[1], centre(rows - 2, 0)[1]
+    for gap, net in gap_net.items():
+        x = gap_x(gap)
+        if net == "XP":
+            rect(cell, MET4, x - LINE_W / 2, y_low - STUB_W / 2, x + LINE_W / 2, y_top + BAR_H)
+        else:
+            rect(cell, MET4, x - LINE_W / 2, y_bottom - BAR_H, x + LINE_W / 2, y_high + STUB_W / 2)
+    rect(cell, MET4, gap_x(1) - LINE_W / 2, y_top, gap_x(columns - 1) + LINE_W / 2, y_top + BAR_H)
+    rect(cell, MET4, gap_x(1) - LINE_W / 2, y_bottom - BAR_H, gap_x(columns - 1) + LINE_W / 2, y_bottom)
+    label(cell, MET4, "XP", gap_x(columns // 2), y_top + BAR_H / 2)
+    label(cell, MET4, "XN", gap_x(columns // 2), y_bottom - BAR_H / 2)
+
+    spine.draw(cell, ports=BOTTOM_ORDER)
+
+    # lower-left corner to the origin
+    (x0, y0), _ = cell.bounding_box()
+    for polygon in cell.polygons:
+        polygon.translate(-x0, -y0)
+    for text in cell.labels:
+        text.origin = (snap(text.origin[0] - x0), snap(text.origin[1] - y0))
+    return cell
+
+
+CELLS = {"ota": ota, "cap_array": cap_array}
 
 
 def main():
