@@ -48,7 +48,7 @@ plan's own budget, and minor otherwise.
      - kind models runs no DRC, LVS or extraction of the drawn core
      - serious
      - configuration of kind analog for the drawn core
-     - not built yet: the core is not drawn (listed in signoff/pending)
+     - signoff/maplead_core.toml runs drc, lvs and pex on ota, cmfb, bias and cap_array and holds the core rows on the extracted netlists; the layout fault turns lvs from pass to fail
    * - DR6
      - weak-inversion DDA pairs saturate at 0.25 V of swing
      - moderate
@@ -83,7 +83,7 @@ plan's own budget, and minor otherwise.
      - gmin hides the pseudo-resistor below about 30 C
      - minor
      - ac from 1 mHz, lower corner compared at gmin 1e-12 and 1e-15
-     - bench ac judges the corner at the default gmin and prints it at gmin 1e-15 where that operating point holds
+     - bench ac judges the corner at the default gmin; the comparison at gmin 1e-15 is recorded in the "Pseudo-resistor notes", section 3
 
 2. Findings of the second review
 ================================
@@ -178,3 +178,83 @@ ramps with RST_N low, the comparator down to VCM of 0.35 V, the gate within
 2 mV of VDD in normal mode at 70 C (lower corner 0.74 Hz), a 60 mV
 replica-to-switch offset (gain 39.41 dB at ss_cold), and every device inside
 its model bin with its junction areas given.
+
+5. Review of the first cut
+==========================
+
+The first cut was read once more before the core was drawn, with the plan's
+layout, model and logic sections, and short single-corner simulations showed
+each case. The findings and their status are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3
+     - bench startup read device currents by instance name, which extraction
+       renumbers, and started its worst figure at 0, a passing value
+     - serious
+     - the bias current is read in a 0 V source in the OTA's IBN lead, the
+       start-up current on a replica of its pull-down driven from the
+       labelled nets ngate and start, and a failed measure prints no figure
+     - bench startup on the extracted bias, rows startup, startup_current and
+       core_startup
+   * - R4
+     - the trim reference of the OTA sinks (XDC, XDCC) sat in cmfb, so the
+       interleaved sink row would span two cells
+     - serious
+     - XDC and XDCC moved into ota, where XDC is a unit of the sink row
+     - LVS of ota and cmfb; row cmfb_started at every corner
+   * - R5
+     - dummies of a floating well tied to VDD inject 2.1 uA into the input
+       pair's tail at ff_hot
+     - serious
+     - every dummy of the input pair and the DDA pairs has gate, source and
+       drain on its well net
+     - layout/core.py (rows of ota and cmfb); rows cmfb_started and
+       bias_started on the extracted core at ff_hot
+   * - R6
+     - a finger-parity slip passes LVS, because netgen permutes source and
+       drain
+     - serious
+     - the layout fault changes connectivity: the P-side Cf bottom plate
+       drawn on OUTP
+     - fault entry of signoff/maplead_core.toml, caught by lvs
+   * - R7
+     - A0 fitted to the gain it is compared with makes model_gain unable to
+       fail
+     - serious
+     - not built yet: the model takes A0 from block runs
+     - not built yet (listed in signoff/pending)
+   * - R8
+     - a cubic fitted at 10 mVpp misses the clipping near 20 mVpp at ss_cold
+     - moderate
+     - not built yet: a saturating output fitted up to about 20 mVpp
+     - not built yet (listed in signoff/pending)
+   * - R9
+     - a circuit fault on a drawn cell changes no simulated netlist
+     - moderate
+     - circuit faults stay on cells simulated from their schematics; the
+       fault restore_polarity is on maplead.sp
+     - fault entry of signoff/maplead.toml, caught by lower_corner
+   * - R10
+     - noise groups by instance name collapse into "other" on the extracted
+       core, and the post printed them without complaint
+     - moderate
+     - the post prints the groups only while "other" holds at most 10% of
+       the device noise power, and says why otherwise; the breakdown is
+       taken from a schematic run
+     - tests of maplead.noise (case noise_extracted); bench noise
+   * - ac
+     - the second operating point of bench ac, at gmin 1e-15, failed gmin
+       stepping at five of nine conditions and fell back to a transient
+       start
+     - moderate
+     - the sweep at gmin 1e-15 is dropped from the bench and the comparison
+       kept in a note
+     - bench ac; "Pseudo-resistor notes", section 3
