@@ -14,6 +14,7 @@ and a via.
 """
 
 import argparse
+import os
 import pathlib
 
 import gdstk
@@ -45,7 +46,6 @@ NPC     = (95, 20)
 NSDM    = (93, 44)
 PSDM    = (94, 20)
 LVTN    = (125, 44)
-BOUNDARY = (235, 4)
 
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
@@ -212,7 +212,6 @@ def place_fingers(fingers):
 ROW_GAP    = 2.0
 TAP_COLUMN = 0.50
 TAP_SPACE  = 0.50
-RES_W      = 0.35
 TIE        = None   # a tap column in a finger list
 
 
@@ -226,6 +225,12 @@ def units(device, gate, drain, source, count=1):
 
 def dummy(rail):
     return units("dummy", rail, rail, rail)
+
+
+def flipped(finger):
+    """The finger with source and drain swapped, so that place_fingers opens
+    its island with the drain. LVS permutes source and drain."""
+    return Finger(finger.device, finger.gate, finger.source, finger.drain)
 
 
 def tapped(fingers):
@@ -266,10 +271,10 @@ def orient(fingers):
             last = finger.drain if last == finger.source else finger.source
             placed.append(finger)
             continue
-        flipped = Finger(finger.device, finger.gate, finger.source, finger.drain)
+        turned = flipped(finger)
         rest = fingers[index + 1:]
-        if island_length([flipped] + rest) > island_length([finger] + rest):
-            finger = flipped
+        if island_length([turned] + rest) > island_length([finger] + rest):
+            finger = turned
         last = finger.drain
         placed.append(finger)
     return placed
@@ -436,8 +441,8 @@ def mos_row(cell, spine, x0, y0, kind, w, l, fingers, rail, lvt=False, top_tap=F
 # res_high_po rows
 # ------------------------------------------------------------------------------
 
-HEAD     = 2.08   # slotted licon of 2.0 um and 0.08 um of poly past it
-RES_GAP  = 1.00   # poly to poly between segments
+HEAD      = 2.08   # slotted licon of 2.0 um and 0.08 um of poly past it
+RES_GAP   = 1.00   # poly to poly between segments
 CHAIN_GAP = 2.00
 
 
@@ -523,6 +528,23 @@ def res_row(cell, spine, x0, y0, w, l, chains, rail="VSS"):
 
 
 # ------------------------------------------------------------------------------
+# Kit PNP
+# ------------------------------------------------------------------------------
+
+KIT_GDS   = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
+PNP_CELL  = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+PNP_SIZE  = 6.70
+PNP_MID   = 3.35    # emitter centre
+BASE_RING = 1.125   # centre line of the base ring in li, 0.36 wide
+
+
+def kit_pnp():
+    # Raw cells skip the NODE records that gdstk cannot parse and would
+    # otherwise warn about on every build.
+    return gdstk.read_rawcells(str(KIT_GDS))[PNP_CELL]
+
+
+# ------------------------------------------------------------------------------
 # ota
 # ------------------------------------------------------------------------------
 
@@ -588,19 +610,19 @@ def ota_rows():
             ("p", 7.5,  10.0, row_a,   "VDD",  True,  False)]
 
 
+OTA_RES_W     = 0.35
 OTA_RESISTORS = [(30.0, [("vbp", "IBP", 10), ("IBN", "gbn", 20)]),
-             (20.0, [("dbn", "VSS", 7), ("degp", "VSS", 1), ("degn", "VSS", 1)])]
-
-
-OTA_PORTS = ("XP", "XN", "OUTP", "OUTN", "CMC", "IBP", "IBN", "VDD", "VSS")
+                 (20.0, [("dbn", "VSS", 7), ("degp", "VSS", 1), ("degn", "VSS", 1)])]
+OTA_PORTS     = ("XP", "XN", "OUTP", "OUTN", "CMC", "IBP", "IBN", "VDD", "VSS")
 
 # The spine puts the halves' nets either side of the rails, and each strip
 # channel takes the same order with its rail inside, so that foldp and foldn
 # (and OUTP and OUTN) never run side by side.
 OTA_NETS = ["nbp", "nbr", "IBP", "IBN", "dbn", "nbn", "gbn", "dcm", "vbp", "vbn", "CMC",
-              "XP", "srcp", "OUTP", "degp", "foldp",
-              "VSS", "VDD", "tail",
-              "foldn", "degn", "OUTN", "srcn", "XN"]
+            "XP", "srcp", "OUTP", "degp", "foldp",
+            "VSS", "VDD", "tail",
+            "foldn", "degn", "OUTN", "srcn", "XN"]
+
 
 def ota():
     cell = gdstk.Cell("ota")
@@ -609,19 +631,256 @@ def ota():
 
     # right edges aligned on the spine
     widths = [row_width(fingers, l) for _, _, l, fingers, _, _, _ in mos_rows]
-    widths += [res_width(RES_W, chains) for _, chains in OTA_RESISTORS]
+    widths += [res_width(OTA_RES_W, chains) for _, chains in OTA_RESISTORS]
     right = snap(max(widths))
     spine = Spine(OTA_NETS, right + 2.0)
 
     y = 0.0
     for l, chains in OTA_RESISTORS:
-        x0 = snap(right - res_width(RES_W, chains))
-        y = snap(res_row(cell, spine, x0, y, RES_W, l, chains) + ROW_GAP)
+        x0 = snap(right - res_width(OTA_RES_W, chains))
+        y = snap(res_row(cell, spine, x0, y, OTA_RES_W, l, chains) + ROW_GAP)
     for kind, w, l, fingers, rail, lvt, top_tap in mos_rows:
         x0 = snap(right - row_width(fingers, l))
         y = snap(mos_row(cell, spine, x0, y, kind, w, l, fingers, rail, lvt, top_tap) + ROW_GAP)
 
     spine.draw(cell, ports=OTA_PORTS)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# cmfb
+# ------------------------------------------------------------------------------
+
+CMFB_NETS  = ["VSS", "VDD", "IBP", "taila", "tailb", "sum", "dsm", "OUTP", "OUTN", "VCM", "CMC"]
+CMFB_PORTS = ("OUTP", "OUTN", "VCM", "CMC", "IBP", "VDD", "VSS")
+PAIR_Y     = 4.0
+PAIR_GAP   = 0.05   # rail track clear of the pair below, wells 1.4 apart
+TAIL_GAP   = 1.0
+
+
+def cmfb():
+    cell = gdstk.Cell("cmfb")
+
+    # tails, two rows of A B P B A and B A P A B drain strips
+    drains = {"XTA": "taila", "XTB": "tailb", "XPB": "IBP"}
+    tail_rows = []
+    for plan in (("XTA", "XTB", "XPB", "XTB", "XTA"), ("XTB", "XTA", "XPB", "XTA", "XTB")):
+        fingers = dummy("VDD")
+        for device in plan:
+            fingers += units(device, "IBP", drains[device], "VDD", 2)
+        tail_rows.append(fingers + dummy("VDD"))
+
+    # sense pairs, each source shared with its dummy and the drains facing
+    # across a diffusion break, so the two halves are mirror images
+    pair_rows = []
+    for tail, output, sense, reference in (("taila", "OUTP", "XSAO", "XSAR"),
+                                           ("tailb", "OUTN", "XSBO", "XSBR")):
+        pair_rows.append(dummy(tail)
+                         + units(sense, output, "sum", tail)
+                         + [flipped(Finger(reference, "VCM", "CMC", tail))]
+                         + dummy(tail))
+
+    # loads, with tap columns because their fingers are taller than the
+    # latch-up reach of one tap strip
+    xds = Finger("XDS", "sum", "dsm", "VSS")
+    xds_row = tapped(dummy("VSS") + [xds, flipped(xds)] + dummy("VSS"))
+    xdsc_row = [TIE] + dummy("VSS") + units("XDSC", "sum", "sum", "dsm", 2) + dummy("VSS") + [TIE]
+
+    # x plan: XDS, XDSC and the pairs side by side, tails above
+    xds_x = 0.0
+    xdsc_x = snap(xds_x + row_width(xds_row, 20) + ROW_GAP)
+    pair_x = snap(xdsc_x + row_width(xdsc_row, 2) + ROW_GAP + 0.4)   # pair n-wells ROW_GAP clear
+    tail_right = row_width(tail_rows[0], 10)
+    pair_right = pair_x + max(row_width(fingers, 1) for fingers in pair_rows)
+    spine = Spine(CMFB_NETS, snap(max(tail_right, pair_right) + 2.5))
+
+    # XDS tracks cross the XDSC diffusion and pass above the pairs, on met2 only.
+    mos_row(cell, spine, xds_x, 0, "n", 33, 20, xds_row, "VSS")
+    top = mos_row(cell, spine, xdsc_x, 0, "n", 50, 2, xdsc_row, "VSS", lvt=True)
+
+    y = PAIR_Y
+    for fingers in pair_rows:
+        tail = fingers[0].gate
+        y = snap(mos_row(cell, spine, pair_x, y, "p", 0.65, 1, fingers, tail, lvt=True) + PAIR_GAP)
+
+    # tails in one n-well, closed by a tap strip above so that every finger
+    # lies within the latch-up reach of a tap on both ends
+    tail_y = snap(top + ROW_GAP)
+    y = snap(mos_row(cell, spine, 0, tail_y, "p", 15, 10, tail_rows[0], "VDD", lvt=True) + TAIL_GAP)
+    well_top = mos_row(cell, spine, 0, y, "p", 15, 10, tail_rows[1], "VDD", lvt=True, top_tap=True)
+    rect(cell, NWELL, -0.4, tail_y - 0.4, tail_right + 0.4, well_top)
+
+    spine.draw(cell, ports=CMFB_PORTS)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# bias
+# ------------------------------------------------------------------------------
+
+BIAS_NETS    = ["VSS", "VDD", "VCM", "IBP_OTA", "IBN_OTA", "IBP_CMFB", "IBP_REL", "emitter1", "emitter8",
+                "ngate", "pgate", "rtop", "sinkgate", "start", "vstring13"]
+BIAS_PORTS   = ("VCM", "IBP_OTA", "IBN_OTA", "IBP_CMFB", "IBP_REL", "VDD", "VSS")
+BIAS_ROW_GAP = 1.5
+LEFT_Y       = 4.5   # first row left of the resistors, clear of their bottom channel
+
+MIRROR    = {"xmp1": "ngate", "xmp2": "pgate", "xmp3": "VCM", "xmp4": "IBN_OTA", "xmp5": "sinkgate"}
+PMOS_PLAN = [("xmp4", "xmp3", "xmp1", "xmp2"), ("xmp5", "xmp2", "xmp1", "xmp3")]
+
+# resistor string with the PTAT pair in the middle
+BIAS_RES_W  = 0.69
+BIAS_RES_L  = 56
+BIAS_CHAINS = [("VCM", "vstring13", 13), ("rtop", "emitter8", 2), ("vstring13", "VSS", 13)]
+
+PNP_PITCH = 6.44    # collector rings abut, and the bases stay 1.27 apart
+PNP_ARRAY = 2 * PNP_PITCH + PNP_SIZE
+
+MIM_SIDE   = 50.0
+MIM_GAP    = 2.0    # capm to capm
+MIM_MARGIN = 1.5    # bottom plate past capm
+MIM_CLEAR  = 1.5    # capm to the bottom net's column
+MIM_WIDTH  = MIM_MARGIN + MIM_SIDE + MIM_CLEAR
+
+
+def pnp_array(cell, spine, x0, y0):
+    """3 x 3 kit PNPs, emitter1 at the centre and emitter8 around it. Base and
+    collector rings are strapped in met1 and taken to VSS. Returns the top y."""
+    pnp = kit_pnp()
+    x0, y0 = snap(x0), snap(y0)
+    for column in range(3):
+        for row in range(3):
+            cell.add(gdstk.Reference(pnp, (x0 + column * PNP_PITCH, y0 + row * PNP_PITCH)))
+
+    # collector rings, one met1 line on each horizontal ring
+    lines = [snap(y) for y in [y0 + 0.3775] + [y0 + row * PNP_PITCH + 0.13 for row in (1, 2)] + [y0 + PNP_ARRAY - 0.3775]]
+    for y in lines:
+        rect(cell, MET1, x0 + 0.13, y - 0.145, x0 + PNP_ARRAY - 0.13, y + 0.145)
+        for xc in contacts(x0 + 0.2, x0 + PNP_ARRAY - 0.2, 0.17, 0.19):
+            square(cell, MCON, xc, y, 0.17)
+
+    # base rings, each bridged to the collector lines above and below
+    for column in range(3):
+        for row in range(3):
+            left, bottom = x0 + column * PNP_PITCH, y0 + row * PNP_PITCH
+            near, far = BASE_RING, PNP_SIZE - BASE_RING
+            for side in (near, far):
+                rect(cell, MET1, left + near - 0.145, bottom + side - 0.145, left + far + 0.145, bottom + side + 0.145)
+                rect(cell, MET1, left + side - 0.145, bottom + near - 0.145, left + side + 0.145, bottom + far + 0.145)
+                for t in contacts(near + 0.3, far - 0.3, 0.17, 0.19):
+                    square(cell, MCON, left + t, bottom + side, 0.17)
+                    square(cell, MCON, left + side, bottom + t, 0.17)
+            xc = left + PNP_MID
+            rect(cell, MET1, xc - 0.2, lines[row], xc + 0.2, bottom + near)
+            rect(cell, MET1, xc - 0.2, bottom + far, xc + 0.2, lines[row + 1])
+
+    # emitters, emitter8 on a met2 loop and emitter1 up in met3
+    centres = [x0 + PNP_MID + index * PNP_PITCH for index in range(3)]
+    ys = [y0 + PNP_MID + index * PNP_PITCH for index in range(3)]
+    for column in range(3):
+        for row in range(3):
+            for dx in (-0.25, 0.25):
+                for dy in (-0.25, 0.25):
+                    square(cell, VIA1, centres[column] + dx, ys[row] + dy, 0.15)
+            rect(cell, MET2, centres[column] - 0.45, ys[row] - 0.45, centres[column] + 0.45, ys[row] + 0.45)
+    for y in (ys[0], ys[2]):
+        rect(cell, MET2, centres[0] - 0.25, y - 0.25, centres[2] + 0.25, y + 0.25)
+    for x in (centres[0], centres[2]):
+        rect(cell, MET2, x - 0.25, ys[0] - 0.25, x + 0.25, ys[2] + 0.25)
+    escape = snap(y0 + PNP_ARRAY + 1.0)
+    for dy in (-0.25, 0.25):
+        square(cell, VIA2, centres[1], ys[1] + dy, 0.2)
+    rect(cell, MET3, centres[1] - 0.3, ys[1] - 0.5, centres[1] + 0.3, escape + 0.2)
+    via2(cell, centres[1], escape)
+    spine.track(cell, "emitter1", centres[1] - 0.2, escape)
+    spine.track(cell, "emitter8", centres[2], ys[1])
+
+    # VSS from the bottom collector line
+    for xc in contacts(x0 + 0.3, x0 + PNP_ARRAY - 0.3, 0.15, 1.0):
+        square(cell, VIA1, xc, lines[0], 0.15)
+    spine.track(cell, "VSS", x0, lines[0])
+    return escape + TRACK_W / 2
+
+
+def mim_stack(cell, spine, x0, y0, top_net, bottom_net):
+    """Two MIM caps stacked on one met3 bottom plate, which runs right into the
+    bottom net's spine column. Each top plate is reached by a via3 cluster at
+    its centre and a met4 strap to the top net's column. Returns the straps'
+    y for the spine."""
+    column = spine.x[bottom_net]
+    assert column - SPINE_W / 2 >= x0 + MIM_WIDTH - 0.2
+    height = 2 * MIM_SIDE + MIM_GAP + 2 * MIM_MARGIN
+    rect(cell, MET3, x0, y0, column + SPINE_W / 2, y0 + height)
+    straps = []
+    for index in range(2):
+        left, bottom = x0 + MIM_MARGIN, y0 + MIM_MARGIN + index * (MIM_SIDE + MIM_GAP)
+        rect(cell, CAPM, left, bottom, left + MIM_SIDE, bottom + MIM_SIDE)
+        xc, yc = left + MIM_SIDE / 2, snap(bottom + MIM_SIDE / 2)
+        for dx in (-0.8, -0.4, 0.0, 0.4, 0.8):
+            for dy in (-0.8, -0.4, 0.0, 0.4, 0.8):
+                square(cell, VIA3, xc + dx, yc + dy, 0.2)
+        rect(cell, MET4, xc - 1.0, yc - 1.0, spine.x[top_net] + 1.0, yc + 1.0)
+        via3(cell, spine.x[top_net], yc)
+        straps.append(yc)
+    return straps
+
+
+def bias():
+    cell = gdstk.Cell("bias")
+
+    # PMOS mirror in two rows, xmp1 and xmp2 crossed between them
+    pmos_rows = []
+    for plan in PMOS_PLAN:
+        fingers = dummy("VDD")
+        for device in plan:
+            fingers += units(device, "pgate", MIRROR[device], "VDD", 1 if device == "xmp5" else 2)
+        pmos_rows.append(fingers + dummy("VDD"))
+
+    # NMOS pair, ABBA
+    pair = (dummy("VSS")
+            + units("xmn1", "ngate", "ngate", "emitter1", 2)
+            + units("xmn2", "ngate", "pgate", "rtop", 4)
+            + units("xmn1", "ngate", "ngate", "emitter1", 2)
+            + dummy("VSS"))
+
+    # sinks, the single fingers meeting at a diffusion break
+    sinks = (dummy("VSS")
+             + units("xmn4", "sinkgate", "IBP_OTA", "VSS", 2)
+             + units("xmn3", "sinkgate", "sinkgate", "VSS")
+             + [flipped(Finger("xmn6", "sinkgate", "IBP_REL", "VSS"))]
+             + units("xmn5", "sinkgate", "IBP_CMFB", "VSS", 2)
+             + dummy("VSS"))
+
+    # start-up
+    pull_up = dummy("VDD") + units("xms1", "ngate", "start", "VDD") + dummy("VDD")
+    release = dummy("VSS") + units("xms2", "ngate", "start", "VSS") + dummy("VSS")
+    kick = dummy("VSS") + units("xms3", "start", "pgate", "VSS") + dummy("VSS")
+
+    # x plan: start-up rows and PNPs left of the resistors, mirror rows above,
+    # caps between the rows and the spine with every track passing under them.
+    # The resistor bodies leave a band free of met2 for the tracks on their left.
+    left_right = max(row_width(pull_up, 8) + 0.4, 0.5 + PNP_ARRAY)
+    res_x = snap(left_right + 2.0)
+    rows_right = max([res_x + res_width(BIAS_RES_W, BIAS_CHAINS) + 0.6, row_width(pair, 8), row_width(sinks, 8)]
+                     + [row_width(fingers, 8) + 0.4 for fingers in pmos_rows])
+    cap_x = snap(rows_right + 2.0)
+    spine = Spine(BIAS_NETS, cap_x + MIM_WIDTH)
+
+    res_top = res_row(cell, spine, res_x, 0, BIAS_RES_W, BIAS_RES_L, BIAS_CHAINS)
+    y = LEFT_Y
+    y = mos_row(cell, spine, 0, y, "n", 1, 1, kick, "VSS") + BIAS_ROW_GAP
+    y = mos_row(cell, spine, 0, y, "n", 0.42, 1, release, "VSS") + BIAS_ROW_GAP
+    y = mos_row(cell, spine, 0, y, "p", 0.42, 8, pull_up, "VDD") + BIAS_ROW_GAP
+    y = pnp_array(cell, spine, 0.5, y + 0.5)
+    assert y < res_top - 2.0, "left column runs past the resistor bodies"
+
+    y = res_top + BIAS_ROW_GAP
+    y = mos_row(cell, spine, 0, y, "n", 7, 8, pair, "VSS", lvt=True) + BIAS_ROW_GAP
+    y = mos_row(cell, spine, 0, y, "n", 2, 8, sinks, "VSS") + BIAS_ROW_GAP
+    for fingers in pmos_rows:
+        y = mos_row(cell, spine, 0, y, "p", 7, 8, fingers, "VDD", lvt=True) + BIAS_ROW_GAP
+
+    straps = mim_stack(cell, spine, cap_x, 0, "VCM", "VSS")
+    spine.draw(cell, ports=BIAS_PORTS, extra={"VCM": straps, "VSS": straps})
     return cell
 
 
@@ -695,16 +954,16 @@ def check_centroids(grid):
     return {letter: len(points) for letter, points in places.items()}
 
 
-UNIT       = 15.66   # capm side, the schematic's w and l
-MARGIN     = 0.20    # met3 plate past the capm
-CAP_PITCH_X = 17.70  # 2.04 um capm gap holds one met4 top-plate line
-CAP_PITCH_Y = 20.50  # 4.84 um capm gap holds the met2 channel
-LINE_W     = 0.50    # met4 top-plate line
-STUB_W     = 0.40
-TAB_W      = 0.40
-FIRST_LINE = 0.55    # plate edge to the first met2 line
-BAR_H      = 2.00    # met4 collectors
-SPINE_GAP  = 2.00    # plate edge to the first met3 column
+UNIT        = 15.66   # capm side, the schematic's w and l
+MARGIN      = 0.20    # met3 plate past the capm
+CAP_PITCH_X = 17.70   # 2.04 um capm gap holds one met4 top-plate line
+CAP_PITCH_Y = 20.50   # 4.84 um capm gap holds the met2 channel
+LINE_W      = 0.50    # met4 top-plate line
+STUB_W      = 0.40
+TAB_W       = 0.40
+FIRST_LINE  = 0.55    # plate edge to the first met2 line
+BAR_H       = 2.00    # met4 collectors
+SPINE_GAP   = 2.00    # plate edge to the first met3 column
 
 # Magic keeps unrelated met3 1.34 um from a capm (capm.11), far more than the
 # KLayout deck asks, so tab ends and spine columns are spaced to that.
@@ -790,12 +1049,12 @@ def cap_array(pattern=PATTERN, name="cap_array"):
     return cell
 
 
-CELLS = {"ota": ota, "cap_array": cap_array}
+CELLS = {"ota": ota, "cmfb": cmfb, "bias": bias, "cap_array": cap_array}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("cells", nargs="*", default=["ota", "cmfb", "bias", "cap_array"])
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
