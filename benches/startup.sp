@@ -12,6 +12,10 @@ Maplead bias start-up testbench
 .param vdd=1.8
 .param tramp=10u
 
+* Gear integration, because trapezoidal steps make the current in the 0 V
+* lead alternate by a few percent around the extracted capacitance.
+.options method=gear
+
 * supply ramp
 vsupply  supply   0    pwl(0 0 {tramp} {vdd})
 rsupply  supply   vdd  1
