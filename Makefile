@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/maplead.toml
@@ -10,7 +11,7 @@ CORE    := signoff/maplead_core.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout check-generated unit signoff test top crossings mismatch clean
+.PHONY: all netlists layout layout-plot check-generated unit signoff test top crossings mismatch clean
 
 all: netlists layout
 
@@ -44,6 +45,10 @@ check-generated:
 
 layout:
 	$(PYTHON) layout/core.py --out build/gds
+
+# the committed picture of the core, from KLayout's Python module
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/core_layout.py --gds build/gds --out doc/core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

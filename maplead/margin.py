@@ -6,7 +6,8 @@ for each judged block, its least saturation margin in mV.
 
 ngspice prints the device names cut to 20 characters (m.xf.xd.xota.xpb1.ms),
 which still holds the block's instance name. Its vds and vdsat are the
-magnitudes for either polarity."""
+magnitudes for either polarity, and vds turns negative when the device runs
+with source and drain swapped, as an extracted device can."""
 
 import math
 import re
@@ -14,7 +15,12 @@ import sys
 from pathlib import Path
 
 FIELDS = ("vds", "vdsat", "id")
-LEAST_CURRENT = 10e-9   # below this a device is off (a started start-up device)
+# Below this a device is not judged. Every finger that carries bias current
+# in the judged blocks has 0.1 uA or more at every corner, while the start-up
+# branch, which sits in triode once the core runs, has at most 50 nA (row
+# startup_current). Extraction renames devices, so the current tells them
+# apart, not the name.
+LEAST_CURRENT = 75e-9
 
 
 def read_show(text):
@@ -60,7 +66,7 @@ def least_margins(devices, blocks, prefix="m.xf.xd.", skip=()):
             continue
         if abs(values["id"]) < LEAST_CURRENT:
             continue
-        margin = values["vds"] - values["vdsat"]
+        margin = abs(values["vds"]) - values["vdsat"]
         if block not in found or margin < found[block][0]:
             found[block] = (margin, name)
     if absent := [block for block in blocks if block not in found]:

@@ -42,6 +42,20 @@ def test_off_device_and_other_blocks_are_not_judged():
     assert found["xbias"][1] == "m.xf.xd.xbias.xq1.m"
 
 
+def test_swapped_source_and_drain_count_the_same():
+    swapped = TABLE.replace("        vds                   0.5                0.20               0.30",
+                            "        vds                   0.5               -0.20               0.30")
+    assert least_margins(read_show(swapped), ["xota"])["xota"][0] == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("current, judged", [("6e-08", False), ("1.5e-07", True)])
+def test_start_up_current_is_not_judged(current, judged):
+    table = TABLE.replace("1e-12               1e-15", f"{current}               1e-15")
+    found = least_margins(read_show(table), ["xbias"])
+    assert (found["xbias"][1] == "m.xf.xd.xbias.xst.ms") == judged
+    assert found["xbias"][0] == pytest.approx(-0.07 if judged else 0.25)
+
+
 def test_skip_leaves_a_device_out():
     found = least_margins(read_show(TABLE), ["xota"], skip=["xota.xsp"])
     assert found["xota"][0] == pytest.approx(0.4)
