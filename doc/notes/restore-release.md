@@ -130,3 +130,51 @@ After the OTA and cmfb changes for the crossings, the whole sign-off run reads
 a gain 20 ms after FR of 37.7 dB at ss_cold and 39.9 dB at tt and ff_hot, and
 THD from 20 ms to 40 ms of -19.5 dB, -26.1 dB and -58.3 dB. Two periods ending
 0.2 s after release read -85.6 dB, -85.6 dB and -78.9 dB.
+
+## 6. Third attempt: the step carried further
+
+The gain and THD windows open 20 ms after FR, so the third attempt stepped the
+switch gate further past the edge of conduction, where the switches conduct
+less while the signal is present. The number of replicas that hold the edge
+node was raised from 2 to N (one wide replica of N fingers W 0.42 L 0.5, so
+each switch carries 90 pA / N at the edge). The figures below come from case 3
+of bench restore alone, run to 0.25 s on the schematic of pseudo_resistor and
+restore_ramp with the extracted core (deck of `signoff sim signoff/maplead.toml
+restore`, cases 1 and 2 removed). The THD windows are those of the bench (20 ms
+to 40 ms after FR, and two periods ending 0.2 s after release).
+
+| N | corner | gain 20 ms after FR | THD 20 ms to 40 ms | THD ending 0.2 s after release | output offset at 0.25 s |
+| --- | --- | --- | --- | --- | --- |
+| 2 | ss_cold | 38.07 dB | -19.9 dB | -81.1 dB | 0 V |
+| 8 | ss_cold | 39.34 dB | -22.8 dB | -81.2 dB | 0 V |
+| 32 | ss_cold | 39.99 dB | -33.6 dB | -81.3 dB | 0 V |
+| 128 | ss_cold | 39.89 dB | -51.8 dB | -71.7 dB | -0.11 V |
+| 512 | ss_cold | 39.87 dB | -48.3 dB | -53.7 dB | -0.45 V |
+| 2 | tt | 39.97 dB | -26.2 dB | -84.6 dB | 0 V |
+| 32 | tt | 39.92 dB | -54.7 dB | -72.9 dB | -0.08 V |
+| 128 | tt | 39.91 dB | -53.3 dB | -59.2 dB | -0.40 V |
+| 2 | ff_hot | 39.98 dB | -53.9 dB | -81.1 dB | 0 V |
+| 32 | ff_hot | 39.88 dB | -43.8 dB | -49.2 dB | -0.16 V |
+| 128 | ff_hot | 39.86 dB | -42.4 dB | -47.0 dB | -0.21 V |
+
+A further step trades the early THD against the offset kept at release, as
+the analysis of section 2 predicts. No N meets both THD rows at every corner.
+The best early THD (-51.8 dB at ss_cold, -54.7 dB at tt) comes with an
+offset that already costs 10 dB of settled THD, and at ff_hot, where the
+comparator carries the gate furthest past the edge, any N above 2 fails row
+restore_settled_thd. N = 32 would meet restore_full_gain at every corner but
+fails the settled THD at ff_hot, so the cell keeps N = 2 (attempt 2).
+
+The early THD needs the restore conductance to fall below about 3 Hz of loop
+corner within 20 ms, while the offset kept needs it to fall no faster than a
+freeze near 10 Hz. Both hold only if the switch conductance no longer follows
+the signal. A gate held at a fixed voltage above each pair's n-well does
+that: a follower on the well sets the gate, so the switch conductance goes
+as the inverse of the follower current and the signal modulates it by about
+2.4 times at full swing instead of about 300 times. Measured on one pair
+(W 0.42 L 0.5 switch and follower, ideal current source), the conductance
+at a given follower current spreads over several decades between ss 0 C and
+ff 70 C, so the follower current would have to come from a replica at VCM
+rather than from a fixed reference. That circuit is the next step, and until
+it exists rows restore_full_gain and restore_early_thd stay unmet after three
+recorded attempts.
