@@ -31,6 +31,22 @@ The noise post divides each device total by the differential gain at 100 Hz and 
 
 A renamed OTA device falls into other, so that group must stay near zero. At tt on the schematic the groups add in power to within 0.3% of the simulated total.
 
+On the extracted core the devices carry Magic's numbers, so nearly all of the OTA falls into other. The post then prints no groups and says so, because they would mislead, and the noise rows are judged on the total alone. The breakdown below comes from the schematic, by `signoff sim signoff/maplead.toml noise --corner CORNER --schematic`, in uVrms at the input. The extracted core reads a total of 2.708 uVrms at ff_hot against 2.693 uVrms here.
+
+| group | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| folding_sinks | 1.713 | 1.736 | 1.710 |
+| input_pair | 1.515 | 1.521 | 1.519 |
+| pmos_sources | 0.732 | 0.777 | 0.697 |
+| source_resistors | 0.574 | 0.546 | 0.613 |
+| switches | 0.130 | 0.180 | 0.117 |
+| cascodes | 0.086 | 0.104 | 0.074 |
+| cmfb, bias | 0 | 0 | 0 |
+| pseudo-resistor term (added by the post) | 0.301 | 0.246 | 1.012 |
+| total (vin_uv) | 2.497 | 2.523 | 2.693 |
+
+The cmfb and bias devices drive both outputs alike, so their noise is common mode and cancels in the differential output.
+
 ## 3. Pseudo-resistor term
 
 The BSIM4 junctions are silent in .noise, so the thermal current noise 4kTG of each pseudo-resistor is added in the post. G is the small-signal conductance printed by the deck (g_pseudo_p, g_pseudo_n), and the current is referred to the input through |Zt|/|A| at each frequency of the .ac run. With ideal capacitive feedback (Zt = 1/(2 pi f Cf), A = Cin/Cf) each side gives 4kTG (1/f1 - 1/f2)/(2 pi Cin)^2 in V^2.
