@@ -20,7 +20,7 @@ Maplead bias start-up testbench
 vsupply  supply   0    pwl(0 0 {tramp} {vdd})
 rsupply  supply   vdd  1
 
-* device under test, its OTA current read in the lead
+* device under test, its OTA current read in the IBN wire
 xbias    vcm  ibp_ota  ibn_ota  ibp_cmfb  ibp_rel  vdd  0  bias
 vibn     ibn_ota  ibn_load  0
 

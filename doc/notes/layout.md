@@ -11,7 +11,8 @@ channel below. Every track runs right to a spine of met3 columns, one a net,
 where via2 joins it, so each connection is a strap, a track and a via. The
 resistors are straight res_high_po segments of one length, joined head to head
 in met1, and each schematic names the same series chain. The capacitor array
-is described in architecture section 8 and in the cell's own comments.
+is a 15 x 15 common-centroid grid of 0.5 pF units inside a ring of dummy
+units, with the top plates on met4 and the bottom plates on met3 and met2.
 
 The cells as drawn are listed below, from `signoff run
 signoff/maplead_core.toml`.
@@ -59,7 +60,7 @@ distance of the collector columns from the array.
 ## 6. Benches on extracted netlists
 
 Bench startup read the bias current in a 0 V source beside the extracted
-capacitance of the lead, and trapezoidal integration made that current
+capacitance of that wire, and trapezoidal integration made that current
 alternate by 3% from one time point to the next, so the 2% settling measure
 never closed (600 us at tt). The bench integrates with gear.
 
