@@ -510,14 +510,7 @@ def res_row(cell, spine, x0, y0, w, l, chains, rail="VSS"):
     rect(cell, PSDM, x_left - 0.6, res_y - 0.4, x_right + 0.6, res_top + 0.4)
 
     # substrate tap strip
-    rect(cell, TAP, x_left, tap_y, x_right, tap_y + TAP_H)
-    rect(cell, PSDM, x_left - 0.125, tap_y - 0.125, x_right + 0.125, tap_y + TAP_H + 0.125)
-    for xc in contacts(x_left + 0.06, x_right - 0.06, 0.17, 0.17):
-        square(cell, LICON, xc, rail_y, 0.17)
-    rect(cell, LI, x_left + 0.06 - 0.08, rail_y - 0.085, x_right - 0.06 + 0.08, rail_y + 0.085)
-    for xc in contacts(x_left, x_right, 0.17, 0.19):
-        square(cell, MCON, xc, rail_y, 0.17)
-    rect(cell, MET1, x_left - 0.1, rail_y - 0.145, x_right + 0.1, rail_y + 0.145)
+    tap_strip(cell, x_left, x_right, tap_y, PSDM)
     for xc in contacts(x_left, x_right, 0.15, 2.0):
         square(cell, VIA1, xc, rail_y, 0.15)
     spine.track(cell, rail, x_left - 0.3, rail_y)
