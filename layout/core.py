@@ -567,22 +567,20 @@ def ota_rows():
         row_c += pair[key]
     row_c += dummy("tail")
 
-    # N row D, W 33 L 20, folding sinks with trims and references in the centre
+    # N rows D, W 33 L 20, folding sinks, trims and references in two rows,
+    # the upper one the mirror of the lower with the halves exchanged
     sink = {"P": units("XSP", "vbn", "foldp", "degp"),
             "N": units("XSN", "vbn", "foldn", "degn")}
-    row_d = dummy("VSS")
-    for key in "PNPNPNP":
-        row_d += sink[key]
-    row_d += (units("XNB1", "vbn", "nbn", "dbn")
-              + units("XTP", "CMC", "foldp", "VSS")
-              + units("XTN", "CMC", "foldn", "VSS")
-              + units("XDC", "CMC", "dcm", "VSS", 2)
-              + units("XTN", "CMC", "foldn", "VSS")
-              + units("XTP", "CMC", "foldp", "VSS")
-              + units("XNB3", "gbn", "gbn", "VSS"))
-    for key in "NPNPNPN":
-        row_d += sink[key]
-    row_d = tapped(row_d + dummy("VSS"))
+    trim = {"P": units("XTP", "CMC", "foldp", "VSS"),
+            "N": units("XTN", "CMC", "foldn", "VSS")}
+    rows_d = []
+    for sinks, reference, trims in (("PNPNPNP", units("XNB1", "vbn", "nbn", "dbn"), "PN"),
+                                    ("NPNPNPN", units("XNB3", "gbn", "gbn", "VSS"), "NP")):
+        row = dummy("VSS")
+        for key in sinks:
+            row += sink[key]
+        row += reference + trim[trims[0]] + trim[trims[1]] + units("XDC", "CMC", "dcm", "VSS")
+        rows_d.append(tapped(row + dummy("VSS")))
 
     # N row E, W 8 L 4, cascodes
     row_e = (dummy("VSS")
@@ -594,13 +592,14 @@ def ota_rows():
     # N row F, W 50 L 2 lvt, trim reference cascode
     row_f = [TIE] + dummy("VSS") + units("XDCC", "CMC", "CMC", "dcm", 2) + dummy("VSS") + [TIE]
 
-    #        kind  w     l     fingers  rail    lvt    top tap
-    return [("n", 50.0, 2.0,  row_f,   "VSS",  True,  False),
-            ("n", 8.0,  4.0,  row_e,   "VSS",  False, False),
-            ("n", 33.0, 20.0, row_d,   "VSS",  False, False),
-            ("p", 20.0, 4.0,  row_c,   "tail", True,  True),
-            ("p", 12.0, 2.0,  row_b,   "VDD",  True,  False),
-            ("p", 7.5,  10.0, row_a,   "VDD",  True,  False)]
+    #        kind  w     l     fingers    rail    lvt    top tap
+    return [("n", 50.0, 2.0,  row_f,     "VSS",  True,  False),
+            ("n", 8.0,  4.0,  row_e,     "VSS",  False, False),
+            ("n", 33.0, 20.0, rows_d[0], "VSS",  False, False),
+            ("n", 33.0, 20.0, rows_d[1], "VSS",  False, False),
+            ("p", 20.0, 4.0,  row_c,     "tail", True,  True),
+            ("p", 12.0, 2.0,  row_b,     "VDD",  True,  False),
+            ("p", 7.5,  10.0, row_a,     "VDD",  True,  False)]
 
 
 OTA_RES_W     = 0.35
@@ -1030,6 +1029,13 @@ def cap_array(pattern=PATTERN, name="cap_array"):
     rect(cell, MET4, gap_x(1) - LINE_W / 2, y_bottom - BAR_H, gap_x(columns - 1) + LINE_W / 2, y_bottom)
     label(cell, MET4, "XP", gap_x(columns // 2), y_top + BAR_H / 2)
     label(cell, MET4, "XN", gap_x(columns // 2), y_bottom - BAR_H / 2)
+
+    # substrate tap strip below the array, tied to VSS
+    (_, y_lowest), _ = cell.bounding_box()
+    rail_y = tap_strip(cell, x_left, x_right, y_lowest - 3.0, PSDM)
+    for xc in contacts(x_left, x_right, 0.15, 2.0):
+        square(cell, VIA1, xc, rail_y, 0.15)
+    spine.track(cell, "VSS", x_left - 0.3, rail_y)
 
     spine.draw(cell, ports=BOTTOM_ORDER)
 

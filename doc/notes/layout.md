@@ -19,11 +19,11 @@ signoff/maplead_core.toml`.
 
 | cell | size | area | LVS devices |
 | --- | --- | --- | --- |
-| ota | 566.0 um x 255.6 um | 144,650 um2 | 61 |
+| ota | 318.5 um x 297.5 um | 94,760 um2 | 61 |
 | cmfb | 140.6 um x 99.4 um | 13,976 um2 | 9 |
 | bias | 160.1 um x 119.0 um | 19,054 um2 | 53 |
-| cap_array | 308.0 um x 351.1 um | 108,130 um2 | 222 |
-| core | | 285,810 um2 | |
+| cap_array | 308.0 um x 354.3 um | 109,098 um2 | 222 |
+| core | | 236,888 um2 | |
 
 ## 2. Latch-up reach of a single tap strip
 
@@ -71,12 +71,15 @@ devices by name, which extraction loses, so it now leaves out devices under
 75 nA: the start-up branch carries at most 50 nA by its own row, and every
 finger that carries bias current has at least 0.1 uA.
 
-## 7. Open items
+## 7. Sink row and substrate tap of the first drawing
 
-- The OTA's sink row of 24 single L 20 fingers with a tap column between
-  each is 541 um long, and sets the cell's width. Most of the cell's box is
-  empty beside the narrower rows. Two common-centroid rows of 12 would halve
-  it.
-- cap_array has no substrate tap, so Magic reports its substrate as an
-  untied node, which signoff ties to ground. A tap ring on VSS would tie it
-  in the layout.
+The first drawing put the OTA's 24 single L 20 sink fingers in one row with a
+tap column between each. That row was 541 um long and set the cell's width
+(566 um x 256 um, 144,650 um2), with most of the box empty beside the narrower
+rows. The row is now folded into two rows of twelve, the upper the mirror of
+the lower with the P and N halves exchanged, so each group's centroid stays
+on the centre line of the pair of rows. The ota is 318.5 um x 297.5 um.
+
+cap_array first had no substrate tap, so Magic reported its substrate as an
+untied node, which signoff ties to ground. A tap strip on VSS now runs under
+the array.
