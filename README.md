@@ -52,6 +52,18 @@ circuits/maplead.sp only wires them.
 | atb_mux | transmission gates from OUTP and OUTN, or VCM, to ATBP and ATBN |
 | test_control | rtl/test_control.sv, synthesised by Yosys and written out by scripts/netlist_to_spice.py |
 
+The core, made of ota, cmfb, bias and cap_array, is drawn by one gdstk script,
+layout/core.py, which writes each cell to build/gds/CELL.gds. Each MOS row
+holds one device type and finger width with dummies at both ends and tap
+strips or columns within latch-up reach. The input pair is interleaved in its
+own n-well on the tail, and the folding sinks, trim sinks and trim reference
+share two mirrored rows. The PNPs form a 3 x 3 array with the single device at
+the centre, and the capacitors a 15 x 15 common-centroid grid inside a ring of
+dummy units. Resistors are straight segments, and each schematic names the
+same series chain. The GDS is built from the script and never committed. Every
+bench of the front end simulates the extracted netlists of these four cells
+and the schematics of the others.
+
 ## 2. Pins
 
 The pins of the top level are listed below. Digital inputs are 1.8 V CMOS.
@@ -75,61 +87,102 @@ is back within 20 ms, and the restore switches are fully open within about
 
 ## 3. Results
 
-The figures below come from the schematic, in `signoff run
-signoff/maplead.toml` as CI runs it, at the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C, high passives) and ff_hot (1.98 V, 70 C, low passives). Each is
-the worst over the corners and conditions that its row names. The rows from
-function_tt to flow_slack_fast are the specification's, and the rest are the
-project's own, from the design review.
+The figures below come from `make test` as CI runs it: the core
+configuration signoff/maplead_core.toml and the front-end configuration
+signoff/maplead.toml, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
+high passives) and ff_hot (1.98 V, 70 C, low passives). Each is the worst over
+the corners and conditions that its row names. In the column "netlist",
+"extracted core" means ota, cmfb, bias and cap_array from their extracted
+layouts and every other cell from its schematic. signoff prints such mixed
+runs as "on the schematic". The rows from function_tt to flow_slack_fast are
+the specification's, and the rest are the project's own, from the design
+review.
+
+| row | limit | worst | where | netlist | status |
+| --- | --- | --- | --- | --- | --- |
+| function_tt | at least 39 and at most 40.5 dB | 39.96 dB | tt | extracted core | met |
+| function | at least 39 and at most 40.5 dB | 39.96 dB | ff_hot | extracted core | met |
+| upper_corner | at least 1000 Hz | 5621 Hz | ss_cold | extracted core | met |
+| gain | at least 39 and at most 40.5 dB | 39.97 dB | ff_hot | extracted core | met |
+| noise | at most 5 uVrms | 2.708 uVrms | ff_hot | extracted core | met |
+| thd | at most -60 dB | -80.72 dB | ss_cold | extracted core | met |
+| cmrr | at least 60 dB | 82.74 dB | tt sample 12 | extracted core | met |
+| lower_corner | at most 2 Hz | 0.7408 Hz | ff_hot temp=70 | extracted core | met |
+| testmode | at least -20.3 and at most -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
+| supply_current | at most 20 uA | 17.25 uA | tt | extracted core | met |
+| dynamic_range | at least 66 dB | | | model | not built yet, stretch |
+| noise_stretch | at most 3 uVrms | 2.708 uVrms | ff_hot | extracted core | stretch, met |
+| stability_dm | at least 60 deg | 90.82 deg | ff_hot | extracted core | met |
+| stability_cm | at least 50 deg | 66.12 deg | ss_cold | extracted core | met |
+| startup | at most 200 us | 75.15 us | ff_hot | extracted core | met |
+| model_gain | at most 0.2 dB | | | model | not built yet |
+| logic_bench | at most 0 | | | | not built yet |
+| logic_reset | at most 0 | | | | not built yet |
+| flow_violations | at most 0 | | | | not built yet |
+| flow_slack_slow | at least 0 ns | | | | not built yet |
+| flow_slack_fast | at least 0 ns | | | | not built yet |
+| dc_margin | at least 50 mV | 88.88 mV | ff_hot temp=0 vdd=1.62 | extracted core | met |
+| restore_gain | at least 39 and at most 40.5 dB | 39.91 dB | tt | extracted core | met |
+| restore_full_gain | at least 39 and at most 40.5 dB | 38.08 dB | ss_cold | extracted core | unmet after three attempts, listed in signoff/pending |
+| restore_early_thd | at most -60 dB | -19.89 dB | ss_cold | extracted core | unmet after three attempts, listed in signoff/pending |
+| restore_settled_thd | at most -60 dB | -81.14 dB | ff_hot | extracted core | met |
+| restore_release_thd | at most -60 dB | -81.21 dB | ss_cold | extracted core | met |
+| well_leak_shift | at most 100 mV | 87.9 mV | ff_hot | extracted core | met |
+| startup_current | at most 50 nA | 13.76 nA | ff_hot | extracted core | met |
+| bias_started | at least 0.55 and at most 0.9 V | 0.8519 V | ff_hot | extracted core | met |
+| cmfb_started | at least 0.55 and at most 0.9 V | 0.8533 V | ff_hot | extracted core | met |
+| electrode_switch | at most 2000 Ohm | 1441 Ohm | ss_cold | extracted core | met |
+| dda_sense | at least 0.33 | 0.2733 | ss_cold | extracted core | stretch, unmet |
+
+The specification names the schematic for CMRR. CI runs 30 seeds with the
+core extracted, which is the stricter case, and `make mismatch` ran 300 seeds
+on the schematic (worst 84.1 dB, mean 99.1 dB, sigma 9.3 dB) with the DC output
+offset at 0.97 mV rms.
+
+The core configuration holds its own rows on the extracted netlists of the
+four cells, at the same corners. It also passes DRC in KLayout and Magic, LVS
+in Magic and netgen, and extraction for every cell, and its planted layout
+fault (a Cf bottom plate drawn on the wrong net) fails LVS.
 
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
-| function_tt | at least 39 and at most 40.5 dB | 39.92 dB | tt | met |
-| function | at least 39 and at most 40.5 dB | 39.92 dB | ff_hot | met |
-| upper_corner | at least 1000 Hz | 5806 Hz | ss_cold | met |
-| gain | at least 39 and at most 40.5 dB | 39.92 dB | ff_hot | met |
-| noise | at most 5 uVrms | 2.696 uVrms | ff_hot | met |
-| thd | at most -60 dB | -82.42 dB | ff_hot | met |
-| cmrr | at least 60 dB | 81.82 dB | tt sample 4 | met |
-| lower_corner | at most 2 Hz | 0.7396 Hz | ff_hot temp=70 | met |
-| testmode | at least -20.3 and at most -19.7 dB | -20.03 dB | ss_cold | met |
-| supply_current | at most 20 uA | 17.25 uA | tt | met |
-| dynamic_range | at least 66 dB | | | not built yet, stretch |
-| noise_stretch | at most 3 uVrms | 2.696 uVrms | ff_hot | stretch, met |
-| stability_dm | at least 60 deg | 90.81 deg | ff_hot | met |
-| stability_cm | at least 50 deg | 66.59 deg | ss_cold | met |
-| startup | at most 200 us | 57.97 us | ff_hot | met |
-| model_gain | at most 0.2 dB | | | not built yet |
-| logic_bench | at most 0 | | | not built yet |
-| logic_reset | at most 0 | | | not built yet |
-| flow_violations | at most 0 | | | not built yet |
-| flow_slack_slow | at least 0 ns | | | not built yet |
-| flow_slack_fast | at least 0 ns | | | not built yet |
-| dc_margin | at least 50 mV | 81.49 mV | ss_cold temp=0 vdd=1.62 | met |
-| restore_gain | at least 39 and at most 40.5 dB | 39.88 dB | tt | met |
-| restore_full_gain | at least 39 and at most 40.5 dB | 37.75 dB | ss_cold | unmet, listed in signoff/pending |
-| restore_early_thd | at most -60 dB | -19.48 dB | ss_cold | unmet, listed in signoff/pending |
-| restore_settled_thd | at most -60 dB | -78.91 dB | ff_hot | met |
-| restore_release_thd | at most -60 dB | -81.55 dB | ff_hot | met |
-| well_leak_shift | at most 100 mV | 87.9 mV | ff_hot | met |
-| startup_current | at most 50 nA | 13.71 nA | ff_hot | met |
-| bias_started | at least 0.55 and at most 0.9 V | 0.8518 V | ff_hot | met |
-| cmfb_started | at least 0.55 and at most 0.9 V | 0.8502 V | ff_hot | met |
-| electrode_switch | at most 2000 Ohm | 1441 Ohm | ss_cold | met |
-| dda_sense | at least 0.33 | 0.2735 | ss_cold | stretch, unmet |
+| core_noise | at most 5 uVrms | 2.708 uVrms | ff_hot | met |
+| core_stability_dm | at least 60 deg | 90.82 deg | ff_hot | met |
+| core_stability_cm | at least 50 deg | 66.12 deg | ss_cold | met |
+| core_startup | at most 200 us | 75.15 us | ff_hot | met |
 
-Rows still open, and the parts not built yet, are listed in signoff/pending.
 With a 10 mVpp signal present when FR falls, the output is compressed until
 the restore switches open, for up to 0.16 s at ss_cold, which the two unmet
-rows record. The short benches were also run at eight crossings of the supply,
-temperature, process and passive ranges with `make crossings`, outside CI, and
-met every row there.
+rows record. Three attempts are recorded in the note "Release of fast restore
+with a signal present" (sections 3 and 6), with the next step, a switch gate
+held above each pair's n-well by a replica-biased follower. The short benches were also run with the core extracted at
+eight crossings of the supply, temperature, process and passive ranges with
+`make crossings`, outside CI, and met every row there.
 
-## 4. Tools and commands
+## 4. Layout
 
-The project needs ngspice, Yosys, Python 3 with NumPy and pytest, the sky130A
-kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine.
-signoff runs every bench at every corner and holds each figure to its row. Its
+The drawn cells and their areas are listed below, from the same run. The core
+area is the sum of the four cells, 236,888 um2.
+
+| cell | size | area |
+| --- | --- | --- |
+| ota | 318.5 um x 297.5 um | 94,760 um2 |
+| cmfb | 140.6 um x 99.4 um | 13,976 um2 |
+| bias | 160.1 um x 119.0 um | 19,054 um2 |
+| cap_array | 308.0 um x 354.3 um | 109,098 um2 |
+
+The picture below shows, from left to right, cap_array, ota, cmfb and bias. It
+is made by `make layout-plot` (doc/core_layout.py, with KLayout's Python
+module).
+
+![Core layout](doc/core_layout.png)
+
+## 5. Tools and commands
+
+The project needs ngspice, Magic, netgen, KLayout, Yosys, Python 3 with NumPy,
+pytest and gdstk, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off
+command of this machine. signoff runs DRC, LVS and extraction of the drawn
+cells and every bench at every corner, and holds each figure to its row. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending.
 
@@ -138,6 +191,14 @@ Two commands do all the set-up:
 | command | what it does |
 | --- | --- |
 | `make top` | the main job: the whole front end from power-up at tt, printing its gain, supply current, VCM and output common mode |
-| `make test` | the tests: regenerates the generated netlists and compares them, runs the Python tests, then `signoff run signoff/maplead.toml` |
+| `make test` | the tests: regenerates the generated netlists and compares them, runs the Python tests, draws the core, then `signoff run` on signoff/maplead_core.toml and on signoff/maplead.toml |
 
-`.ci/run` installs what these use and runs `make test`.
+`.ci/run` installs what these use and runs `make test`. Longer runs are make
+targets outside CI, with their results recorded in doc/notes:
+
+| command | what it does |
+| --- | --- |
+| `make layout` | draws the four core cells into build/gds |
+| `make layout-plot` | renders doc/core_layout.png |
+| `make mismatch` | 300 fixed seeds at tt of benches cmrr (schematic) and offset |
+| `make crossings` | the short benches at eight crossings of the ranges |
