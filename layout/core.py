@@ -567,20 +567,22 @@ def ota_rows():
         row_c += pair[key]
     row_c += dummy("tail")
 
-    # N rows D, W 33 L 20, folding sinks, trims and references in two rows,
-    # the upper one the mirror of the lower with the halves exchanged
+    # N row D, W 33 L 20, folding sinks with trims and references in the centre
     sink = {"P": units("XSP", "vbn", "foldp", "degp"),
             "N": units("XSN", "vbn", "foldn", "degn")}
-    trim = {"P": units("XTP", "CMC", "foldp", "VSS"),
-            "N": units("XTN", "CMC", "foldn", "VSS")}
-    rows_d = []
-    for sinks, reference, trims in (("PNPNPNP", units("XNB1", "vbn", "nbn", "dbn"), "PN"),
-                                    ("NPNPNPN", units("XNB3", "gbn", "gbn", "VSS"), "NP")):
-        row = dummy("VSS")
-        for key in sinks:
-            row += sink[key]
-        row += reference + trim[trims[0]] + trim[trims[1]] + units("XDC", "CMC", "dcm", "VSS")
-        rows_d.append(tapped(row + dummy("VSS")))
+    row_d = dummy("VSS")
+    for key in "PNPNPNP":
+        row_d += sink[key]
+    row_d += (units("XNB1", "vbn", "nbn", "dbn")
+              + units("XTP", "CMC", "foldp", "VSS")
+              + units("XTN", "CMC", "foldn", "VSS")
+              + units("XDC", "CMC", "dcm", "VSS", 2)
+              + units("XTN", "CMC", "foldn", "VSS")
+              + units("XTP", "CMC", "foldp", "VSS")
+              + units("XNB3", "gbn", "gbn", "VSS"))
+    for key in "NPNPNPN":
+        row_d += sink[key]
+    row_d = tapped(row_d + dummy("VSS"))
 
     # N row E, W 8 L 4, cascodes
     row_e = (dummy("VSS")
@@ -595,8 +597,7 @@ def ota_rows():
     #        kind  w     l     fingers    rail    lvt    top tap
     return [("n", 50.0, 2.0,  row_f,     "VSS",  True,  False),
             ("n", 8.0,  4.0,  row_e,     "VSS",  False, False),
-            ("n", 33.0, 20.0, rows_d[0], "VSS",  False, False),
-            ("n", 33.0, 20.0, rows_d[1], "VSS",  False, False),
+            ("n", 33.0, 20.0, row_d,     "VSS",  False, False),
             ("p", 20.0, 4.0,  row_c,     "tail", True,  True),
             ("p", 12.0, 2.0,  row_b,     "VDD",  True,  False),
             ("p", 7.5,  10.0, row_a,     "VDD",  True,  False)]

@@ -57,7 +57,7 @@ layout/core.py, which writes each cell to build/gds/CELL.gds. Each MOS row
 holds one device type and finger width with dummies at both ends and tap
 strips or columns within latch-up reach. The input pair is interleaved in its
 own n-well on the tail, and the folding sinks, trim sinks and trim reference
-share two mirrored rows. The PNPs form a 3 x 3 array with the single device at
+share one interleaved row. The PNPs form a 3 x 3 array with the single device at
 the centre, and the capacitors a 15 x 15 common-centroid grid inside a ring of
 dummy units. Resistors are straight segments, and each schematic names the
 same series chain. The GDS is built from the script and never committed. Every
@@ -162,11 +162,11 @@ eight crossings of the supply, temperature, process and passive ranges with
 ## 4. Layout
 
 The drawn cells and their areas are listed below, from the same run. The core
-area is the sum of the four cells, 236,888 um2.
+area is the sum of the four cells, 286,781 um2.
 
 | cell | size | area |
 | --- | --- | --- |
-| ota | 318.5 um x 297.5 um | 94,760 um2 |
+| ota | 566.0 um x 255.6 um | 144,653 um2 |
 | cmfb | 140.6 um x 99.4 um | 13,976 um2 |
 | bias | 160.1 um x 119.0 um | 19,054 um2 |
 | cap_array | 308.0 um x 354.3 um | 109,098 um2 |

@@ -19,11 +19,11 @@ signoff/maplead_core.toml`.
 
 | cell | size | area | LVS devices |
 | --- | --- | --- | --- |
-| ota | 318.5 um x 297.5 um | 94,760 um2 | 61 |
+| ota | 566.0 um x 255.6 um | 144,653 um2 | 61 |
 | cmfb | 140.6 um x 99.4 um | 13,976 um2 | 9 |
 | bias | 160.1 um x 119.0 um | 19,054 um2 | 53 |
 | cap_array | 308.0 um x 354.3 um | 109,098 um2 | 222 |
-| core | | 236,888 um2 | |
+| core | | 286,781 um2 | |
 
 ## 2. Latch-up reach of a single tap strip
 
@@ -71,15 +71,27 @@ devices by name, which extraction loses, so it now leaves out devices under
 75 nA: the start-up branch carries at most 50 nA by its own row, and every
 finger that carries bias current has at least 0.1 uA.
 
-## 7. Sink row and substrate tap of the first drawing
-
-The first drawing put the OTA's 24 single L 20 sink fingers in one row with a
-tap column between each. That row was 541 um long and set the cell's width
-(566 um x 256 um, 144,650 um2), with most of the box empty beside the narrower
-rows. The row is now folded into two rows of twelve, the upper the mirror of
-the lower with the P and N halves exchanged, so each group's centroid stays
-on the centre line of the pair of rows. The ota is 318.5 um x 297.5 um.
+## 7. Substrate tap of the capacitor array
 
 cap_array first had no substrate tap, so Magic reported its substrate as an
 untied node, which signoff ties to ground. A tap strip on VSS now runs under
 the array.
+
+## 8. Capacitor centroids
+
+The centre unit of the 15 x 15 grid is its own mirror, so it holds a dummy,
+and the two Cf units sit on either side of it. Cin and Cinj of each side have
+their centroids exactly at the array's centre, and the two Cf units together
+do, each one pitch off. Two more dummies stand at the ends of the middle row,
+because with the Cf units beside the centre no other assignment centres Cin.
+The script asserts the mirror twins and the centroids each time it runs.
+
+## 9. Open items
+
+The OTA's sink row holds 24 single L 20 fingers with a tap column between
+each, so it is 541 um long and sets the cell's width, with most of the box
+empty beside the narrower rows. The row is kept as one interleaved row, so
+that the trim reference XDC, the trim sinks and the folding sinks share one
+line of any gradient. Folding it into two mirrored rows of twelve was drawn
+once, DRC and LVS clean, and cut the ota to 318.5 um x 297.5 um (94,760 um2),
+which is the first step if area matters.
