@@ -87,8 +87,9 @@ is back within 20 ms, and the restore switches are fully open within about
 
 ## 3. Results
 
-The figures below come from `make test` as CI runs it: the core
-configuration signoff/maplead_core.toml and the front-end configuration
+The figures below come from one `make test` run by `.ci/run` in a fresh clone
+(325 s wall time on this machine): the core configuration
+signoff/maplead_core.toml and the front-end configuration
 signoff/maplead.toml, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
 high passives) and ff_hot (1.98 V, 70 C, low passives). Each is the worst over
 the corners and conditions that its row names. In the column "netlist",
@@ -102,18 +103,18 @@ review.
 | --- | --- | --- | --- | --- | --- |
 | function_tt | at least 39 and at most 40.5 dB | 39.96 dB | tt | extracted core | met |
 | function | at least 39 and at most 40.5 dB | 39.96 dB | ff_hot | extracted core | met |
-| upper_corner | at least 1000 Hz | 5621 Hz | ss_cold | extracted core | met |
+| upper_corner | at least 1000 Hz | 5622 Hz | ss_cold | extracted core | met |
 | gain | at least 39 and at most 40.5 dB | 39.97 dB | ff_hot | extracted core | met |
 | noise | at most 5 uVrms | 2.708 uVrms | ff_hot | extracted core | met |
 | thd | at most -60 dB | -80.72 dB | ss_cold | extracted core | met |
-| cmrr | at least 60 dB | 82.74 dB | tt sample 12 | extracted core | met |
+| cmrr | at least 60 dB | 81.75 dB | tt sample 27 | extracted core | met |
 | lower_corner | at most 2 Hz | 0.7408 Hz | ff_hot temp=70 | extracted core | met |
 | testmode | at least -20.3 and at most -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
 | supply_current | at most 20 uA | 17.25 uA | tt | extracted core | met |
 | dynamic_range | at least 66 dB | | | model | not built yet, stretch |
 | noise_stretch | at most 3 uVrms | 2.708 uVrms | ff_hot | extracted core | stretch, met |
 | stability_dm | at least 60 deg | 90.82 deg | ff_hot | extracted core | met |
-| stability_cm | at least 50 deg | 66.12 deg | ss_cold | extracted core | met |
+| stability_cm | at least 50 deg | 66.14 deg | ss_cold | extracted core | met |
 | startup | at most 200 us | 75.15 us | ff_hot | extracted core | met |
 | model_gain | at most 0.2 dB | | | model | not built yet |
 | logic_bench | at most 0 | | | | not built yet |
@@ -148,16 +149,17 @@ fault (a Cf bottom plate drawn on the wrong net) fails LVS.
 | --- | --- | --- | --- | --- |
 | core_noise | at most 5 uVrms | 2.708 uVrms | ff_hot | met |
 | core_stability_dm | at least 60 deg | 90.82 deg | ff_hot | met |
-| core_stability_cm | at least 50 deg | 66.12 deg | ss_cold | met |
+| core_stability_cm | at least 50 deg | 66.14 deg | ss_cold | met |
 | core_startup | at most 200 us | 75.15 us | ff_hot | met |
 
 With a 10 mVpp signal present when FR falls, the output is compressed until
 the restore switches open, for up to 0.16 s at ss_cold, which the two unmet
 rows record. Three attempts are recorded in the note "Release of fast restore
 with a signal present" (sections 3 and 6), with the next step, a switch gate
-held above each pair's n-well by a replica-biased follower. The short benches were also run with the core extracted at
-eight crossings of the supply, temperature, process and passive ranges with
-`make crossings`, outside CI, and met every row there.
+held above each pair's n-well by a replica-biased follower. The short benches
+were also run with the core extracted at eight crossings of the supply,
+temperature, process and passive ranges with `make crossings`, outside CI, and
+met every row there.
 
 ## 4. Layout
 
