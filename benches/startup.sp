@@ -54,6 +54,7 @@ option noinit
 let worst = -1
 let failures = 0
 let measured = 0
+let istartup_na = -1
 
 * The PTAT current is read as the OTA's bias current, which the VCM
 * decoupling does not slow. The time at which VDD passes 1.62 V is taken
@@ -71,6 +72,7 @@ foreach ramp 10e-6 1e-3
   let deviation = abs(ibranch - ifinal) - 0.02 * ifinal
   let tpass = -1
   let tsettle = -1
+  let tvcm = -1
   meas tran tpass WHEN v(supply)=1.6199 CROSS=1
   meas tran tsettle WHEN deviation=0 CROSS=LAST
   let vfinal = v(vcm)[last]
@@ -95,13 +97,18 @@ foreach ramp 10e-6 1e-3
     let vcm_settle = 0
   end
   echo "ramp $ramp s: within 2% $&settle us after VDD passed 1.62 V, VCM $&vcm_settle us"
+  if tvcm < 0
+    echo "ramp $ramp s: VCM settling not measured"
+  end
   if settle > worst
     let worst = settle
   end
   let measured = measured + 1
   let ibias_ua = ifinal * 1e6
   let vcm_v = vfinal
-  let istartup_na = istart[last] * 1e9
+  if istart[last] * 1e9 > istartup_na
+    let istartup_na = istart[last] * 1e9
+  end
 end
 
 if failures > 0 | measured < 2
