@@ -51,6 +51,26 @@ layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/core_layout.py --gds build/gds --out doc/core_layout.png
 
 # ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_JOBS    ?= 3
+PLOT_RUNS    := $(foreach bench,ac noise,$(addprefix plot-run-$(bench)-,$(PLOT_CORNERS)))
+
+.PHONY: plots $(PLOT_RUNS)
+
+# gain and noise density at three corners, outside CI, with matplotlib
+plots: layout
+	$(MAKE) --no-print-directory -j $(PLOT_JOBS) $(PLOT_RUNS)
+	$(PYTHON) doc/gain.py --out doc/gain.png $(foreach corner,$(PLOT_CORNERS),build/plots/ac_$(corner)/spec/ac/$(corner))
+	$(PYTHON) doc/noise.py --out doc/noise.png $(foreach corner,$(PLOT_CORNERS),build/plots/noise_$(corner)/spec/noise/$(corner))
+
+# Each run is held to one ngspice at a time, so PLOT_JOBS bounds the total.
+$(PLOT_RUNS): plot-run-%:
+	$(SIGNOFF) sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) -j 1 --out build/plots/$(subst -,_,$*)
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 

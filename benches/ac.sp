@@ -47,5 +47,10 @@ else
   print f_low_hz
 end
 
+* response curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt response
+
 .endc
 .end
