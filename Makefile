@@ -11,9 +11,9 @@ CORE    := signoff/maplead_core.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout layout-plot check-generated unit signoff test top crossings mismatch clean
+.PHONY: all netlists layout layout-plot model check-generated unit signoff test top crossings mismatch clean
 
-all: netlists layout
+all: netlists layout model
 
 # ------------------------------------------------------------------------------
 # Generated netlists
@@ -56,19 +56,36 @@ layout-plot: layout
 
 PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_JOBS    ?= 3
-PLOT_RUNS    := $(foreach bench,ac noise,$(addprefix plot-run-$(bench)-,$(PLOT_CORNERS)))
+PLOT_RUNS    := $(foreach bench,ac noise model,$(addprefix plot-run-$(bench)-,$(PLOT_CORNERS)))
 
-.PHONY: plots $(PLOT_RUNS)
+.PHONY: plots thd-sweep $(PLOT_RUNS)
 
-# gain and noise density at three corners, outside CI, with matplotlib
-plots: layout
+# gain, noise density and THD against amplitude at three corners, outside
+# CI, with matplotlib
+plots: layout model
 	$(MAKE) --no-print-directory -j $(PLOT_JOBS) $(PLOT_RUNS)
 	$(PYTHON) doc/gain.py --out doc/gain.png $(foreach corner,$(PLOT_CORNERS),build/plots/ac_$(corner)/spec/ac/$(corner))
 	$(PYTHON) doc/noise.py --out doc/noise.png $(foreach corner,$(PLOT_CORNERS),build/plots/noise_$(corner)/spec/noise/$(corner))
+	$(PYTHON) doc/thd.py --out doc/thd.png $(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
+
+# THD against amplitude alone, from the model
+thd-sweep: layout model
+	$(MAKE) --no-print-directory -j $(PLOT_JOBS) $(addprefix plot-run-model-,$(PLOT_CORNERS))
+	$(PYTHON) doc/thd.py --out doc/thd.png $(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
 
 # Each run is held to one ngspice at a time, so PLOT_JOBS bounds the total.
 $(PLOT_RUNS): plot-run-%:
 	$(SIGNOFF) sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) -j 1 --out build/plots/$(subst -,_,$*)
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+model: build/model/maplead.osdi
+
+build/model/maplead.osdi: model/maplead.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -78,13 +95,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run whole, and either one failing fails the target
-signoff: layout
+signoff: layout model
 	status=0; \
 	$(SIGNOFF) run $(CORE) -j $(JOBS) || status=1; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
 	exit $$status
 
-test: check-generated unit signoff
+test: check-generated model unit signoff
 
 # whole front end at the typical corner
 top:

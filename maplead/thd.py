@@ -107,3 +107,22 @@ def resample_periods(times, values, fundamental_hz, periods=2, points_per_period
     sample_rate = fundamental_hz * points_per_period
     grid = start + np.arange(count) / sample_rate
     return np.interp(grid, times, values), sample_rate
+
+
+def remove_drift(values, periods):
+    """A record of whole periods less the straight drift that its first and last periods differ by.
+
+    A high-pass pole far below the tone settles slowly from the start of a
+    transient, and its decay reads as a ramp that leaks into every harmonic
+    bin. A periodic signal repeats exactly, so the difference between the
+    first and last periods is the drift alone.
+    """
+    values = as_record(values)
+    if int(periods) != periods or periods < 2:
+        raise ValueError(f"drift needs two or more periods, not {periods!r}")
+    periods = int(periods)
+    if values.size % periods:
+        raise ValueError(f"record of {values.size} points is not {periods} whole periods")
+    length = values.size // periods
+    slope = np.mean(values[-length:] - values[:length]) / (values.size - length)
+    return values - slope * np.arange(values.size)

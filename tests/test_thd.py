@@ -223,3 +223,25 @@ def test_post_module_fails_without_signoff_dir():
 def test_reader_gives_names_and_columns():
     names, table = read_wrdata(CASES / "thd_h3" / "thd.txt")
     assert names == ["time", "vout"] and table.shape[1] == 2
+
+
+# ------------------------------------------------------------------------------
+# Drift removal
+# ------------------------------------------------------------------------------
+
+def test_drift_removal_restores_the_periodic_record():
+    from maplead.thd import remove_drift
+    phase = 2 * np.pi * np.arange(2000) / 1000
+    tone = np.sin(phase) + 1e-3 * np.sin(3 * phase)
+    drifting = tone + 0.02 * np.arange(2000) / 2000 + 0.5
+    assert np.allclose(remove_drift(drifting, 2), tone + 0.5, atol=1e-12)
+    assert thd_db(remove_drift(drifting, 2), 1000, 1.0) == pytest.approx(-60.0, abs=1e-6)
+    assert thd_db(drifting, 1000, 1.0) > -55
+
+
+def test_drift_removal_needs_whole_periods():
+    from maplead.thd import remove_drift
+    with pytest.raises(ValueError):
+        remove_drift(np.zeros(1001), 2)
+    with pytest.raises(ValueError):
+        remove_drift(np.zeros(1000), 1)
