@@ -229,13 +229,19 @@ each case. The findings and their status are listed below.
      - A0 fitted to the gain it is compared with makes model_gain unable to
        fail
      - serious
-     - not built yet: the model takes A0 from block runs
-     - not built yet (listed in signoff/pending)
+     - the model bench takes A0 from the extracted cap array's capacitances
+       and an OTA-only .ac, and compares the model with a separate .ac of
+       the whole circuit
+     - row model_gain at every corner; fault pseudo_lvt moves the model's
+       f_low with the circuit's lower corner
    * - R8
      - a cubic fitted at 10 mVpp misses the clipping near 20 mVpp at ss_cold
      - moderate
-     - not built yet: a saturating output fitted up to about 20 mVpp
-     - not built yet (listed in signoff/pending)
+     - the model's output saturates as a generalised tanh whose clip level
+       and knee are fitted to whole-circuit THD at 10, 16 and 20 mVpp, and
+       the pseudo-resistors' 4kTG is a model noise source
+     - make thd-sweep (model beside transistors at three amplitudes);
+       stretch row dynamic_range
    * - R9
      - a circuit fault on a drawn cell changes no simulated netlist
      - moderate

@@ -46,6 +46,7 @@ def sweep(folder, work, one_percent_mvpp):
     # closer steps in the top octave, where the output clips
     amplitudes = np.union1d(np.geomspace(LOWEST_MVPP, one_percent_mvpp, POINTS),
                             np.linspace(one_percent_mvpp / 2, one_percent_mvpp, TOP_POINTS))
+    amplitudes = np.union1d(amplitudes, [vpp for vpp in model_bench.AMPLITUDES_MVPP if vpp < one_percent_mvpp])
     try:
         results = [model_bench.model_thd(work, vpp * 1e-3) for vpp in amplitudes]
     except model_bench.BenchError as error:
@@ -91,7 +92,9 @@ def main(arguments=None):
             steps = ", ".join(f"{vpp:.3g} mVpp {result:.1f} dB" for vpp, result in zip(amplitudes, results))
             transistors = ", ".join(f"{vpp} mVpp {figures[f'thd_{vpp}mvpp_db']:.1f} dB"
                                     for vpp in model_bench.AMPLITUDES_MVPP)
-            print(f"{corner}: model {steps}; transistors {transistors};"
+            beside = ", ".join(f"{vpp} mVpp {results[np.isclose(amplitudes, vpp)][0]:.1f} dB"
+                               for vpp in model_bench.AMPLITUDES_MVPP if np.any(np.isclose(amplitudes, vpp)))
+            print(f"{corner}: model {steps}; model {beside}; transistors {transistors};"
                   f" 1% at {figures['one_percent_mvpp']:.4g} mVpp, DR {figures['dr_db']:.2f} dB ({folder})")
         draw(curves, options.out)
     except ValueError as error:
