@@ -1,0 +1,665 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst : Maplead biopotential front end datasheet
+.. ------------------------------------------------------------------------------
+
+==================================================
+Maplead fully differential biopotential front end
+==================================================
+
+1. Description
+==============
+
+Maplead is a fully differential, AC-coupled front end for ECG and EMG
+electrodes on SKY130. It gives 40 dB of gain from below 2 Hz to past 1 kHz,
+holds a 10 mVpp electrode signal under -60 dB THD, and works untrimmed from
+1.62 V to 1.98 V over 0 C to 70 C. Its outputs drive the ADC of a
+microcontroller directly.
+
+Each electrode drives a 50 pF MIM input capacitor through an lvt transmission
+gate. The capacitors feed the summing nodes XP and XN of a folded-cascode OTA
+with a large pfet_01v8_lvt input pair, and 0.5 pF feedback capacitors set the
+gain of 100. Pseudo-resistors of four back-to-back pfet_01v8 pairs across the
+feedback capacitors set the lower corner, and lvt restore switches across each
+pair bypass them on command. A differential-difference pair holds the output
+common mode at VCM. A PTAT current from a 1:8 pnp_05v5 pair biases every
+block and sets VCM through a res_high_po string. In production test the
+electrodes are disconnected and a tone enters through 5 pF injection
+capacitors, and a transmission-gate mux carries the outputs to an analog test
+bus. A combinational decoder of sky130_fd_sc_hd cells drives every switch.
+
+The block diagram below shows one half of the signal path. The other half is
+its mirror image, with Cf and the pseudo-resistor running from OUTP to XN.
+
+::
+
+    INP  --[S_EL]----+-- AP --||Cin 50p||--+
+    VCM  --[S_CM]----+                     |
+    TSTP --[S_INJ]---+-- BP --||Cinj 5p||--+-- XP --(+) ota (-)-- OUTN --[atb_mux]-- ATBN
+    VCM  --[S_INJCM]-+                     |
+                                           +--||Cf 0.5p||-------------------- OUTN
+                                           +--[pseudo_resistor, restore]----- OUTN
+    bias: PTAT currents and VCM to ota, cmfb and the switches
+    cmfb: senses OUTP and OUTN against VCM, trims the ota's folding sinks
+    RST_N, FR, TEST, ATB_SEL[1:0] --> test_control --> switch and restore gates
+
+2. Pins
+=======
+
+The pins of the part are listed below. Digital inputs are 1.8 V CMOS levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - INP, INN
+     - analog in
+     - electrodes, DC anywhere in 0.3 V to 1.5 V, up to 300 mV of
+       differential offset
+   * - OUTP, OUTN
+     - analog out
+     - to the ADC, 10 pF each, common mode at VCM (0.72 V at tt, 0.62 V to
+       0.85 V over the corners)
+   * - TEST
+     - digital in
+     - 1 opens the electrode switches, ties AP and AN to VCM and connects
+       TSTP and TSTN
+   * - TSTP, TSTN
+     - analog in
+     - differential test tone, DC near 0.9 V
+   * - FR
+     - digital in
+     - 1 closes the restore switches (fast restore)
+   * - ATB_SEL[1:0]
+     - digital in
+     - 01 puts OUTP and OUTN on the bus, 10 puts VCM on ATBP, 00 and 11
+       release the bus
+   * - ATBP, ATBN
+     - analog out
+     - analog test bus, 20 pF and 1 GOhm at the tester
+   * - RST_N
+     - digital in
+     - 0 forces normal mode with the bus released and the restore switches
+       closed
+
+3. Electrical characteristics
+=============================
+
+3.1 Conditions
+--------------
+
+Every figure is given at the three corners below. Rows marked "at 0 C and
+70 C" are run at both temperatures at each corner, and dc_margin at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 70 C
+     - low
+
+3.2 Figures
+-----------
+
+The table below gives every row of the specification and of the project with
+its limit, its worst figure over the corners and conditions, and where that
+worst figure fell. The figures come from one CI run (`.ci/run` in a fresh
+clone of commit 381b872, 2026-12-25, 402 s). In the column "Source",
+"extracted core" means ota, cmfb, bias and cap_array simulated from their
+extracted layouts and every other cell from its schematic, "model" the
+behavioural model with parameters from those same block netlists, "RTL" the
+SystemVerilog in Icarus, and "routed" the stock OpenROAD flow's layout of the
+test control. Rows from function_tt to flow_slack_fast are the
+specification's, and the rest are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 14 18 16 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Status
+   * - function_tt
+     - 39.0 dB to 40.5 dB
+     - 39.96 dB
+     - tt
+     - extracted core
+     - met
+   * - function
+     - 39.0 dB to 40.5 dB
+     - 39.96 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - upper_corner
+     - at least 1000 Hz
+     - 5622 Hz
+     - ss_cold
+     - extracted core
+     - met
+   * - gain
+     - 39.0 dB to 40.5 dB
+     - 39.97 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - noise
+     - at most 5 uVrms
+     - 2.708 uVrms
+     - ff_hot
+     - extracted core
+     - met
+   * - thd
+     - at most -60 dB
+     - -80.72 dB
+     - ss_cold
+     - extracted core
+     - met
+   * - cmrr
+     - at least 60 dB
+     - 81.75 dB
+     - tt, seed 27 of 30
+     - extracted core
+     - met
+   * - lower_corner
+     - at most 2 Hz
+     - 0.741 Hz
+     - ff_hot, 70 C
+     - extracted core
+     - met
+   * - testmode
+     - -20.3 dB to -19.7 dB
+     - -20.03 dB
+     - ss_cold
+     - extracted core
+     - met
+   * - supply_current
+     - at most 20 uA
+     - 17.25 uA
+     - tt
+     - extracted core
+     - met
+   * - dynamic_range
+     - at least 66 dB
+     - 69.14 dB
+     - ss_cold
+     - model
+     - stretch, met
+   * - noise_stretch
+     - at most 3 uVrms
+     - 2.708 uVrms
+     - ff_hot
+     - extracted core
+     - stretch, met
+   * - stability_dm
+     - at least 60 deg
+     - 90.82 deg
+     - ff_hot
+     - extracted core
+     - met
+   * - stability_cm
+     - at least 50 deg
+     - 66.14 deg
+     - ss_cold
+     - extracted core
+     - met
+   * - startup
+     - at most 200 us
+     - 75.15 us
+     - ff_hot
+     - extracted core
+     - met
+   * - model_gain
+     - at most 0.2 dB
+     - 0.019 dB
+     - ff_hot
+     - model against extracted core
+     - met
+   * - logic_bench
+     - 0 failures
+     - 0
+     - one run
+     - RTL
+     - met
+   * - logic_reset
+     - 0 unknowns
+     - 0
+     - one run
+     - RTL
+     - met
+   * - flow_violations
+     - 0
+     - 0
+     - slow and fast
+     - routed
+     - met
+   * - flow_slack_slow
+     - at least 0 ns
+     - 8.986 ns
+     - ss, 100 C, 1.60 V
+     - routed
+     - met
+   * - flow_slack_fast
+     - at least 0 ns
+     - 8.350 ns
+     - ff, -40 C, 1.95 V
+     - routed
+     - met
+   * - dc_margin
+     - at least 50 mV
+     - 88.9 mV
+     - ff_hot, 0 C, 1.62 V
+     - extracted core
+     - met
+   * - restore_gain
+     - 39.0 dB to 40.5 dB
+     - 39.92 dB
+     - tt
+     - extracted core
+     - met
+   * - restore_full_gain
+     - 39.0 dB to 40.5 dB
+     - 38.08 dB
+     - ss_cold
+     - extracted core
+     - unmet (section 5)
+   * - restore_early_thd
+     - at most -60 dB
+     - -19.89 dB
+     - ss_cold
+     - extracted core
+     - unmet (section 5)
+   * - restore_settled_thd
+     - at most -60 dB
+     - -81.14 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - restore_release_thd
+     - at most -60 dB
+     - -81.21 dB
+     - ss_cold
+     - extracted core
+     - met
+   * - well_leak_shift
+     - at most 100 mV
+     - 87.9 mV
+     - ff_hot
+     - extracted core
+     - met
+   * - startup_current
+     - at most 50 nA
+     - 13.76 nA
+     - ff_hot
+     - extracted core
+     - met
+   * - bias_started
+     - 0.55 V to 0.9 V
+     - 0.852 V
+     - ff_hot
+     - extracted core
+     - met
+   * - cmfb_started
+     - 0.55 V to 0.9 V
+     - 0.853 V
+     - ff_hot
+     - extracted core
+     - met
+   * - electrode_switch
+     - at most 2000 Ohm
+     - 1441 Ohm
+     - ss_cold
+     - extracted core
+     - met
+   * - dda_sense
+     - at least 0.33
+     - 0.273
+     - ss_cold
+     - extracted core
+     - stretch, unmet
+   * - tester_gain
+     - -20.3 dB to -19.7 dB
+     - -20.03 dB
+     - ss_cold
+     - extracted core
+     - met
+   * - tester_thd
+     - at most -60 dB
+     - -77.28 dB
+     - ss_cold
+     - extracted core
+     - met
+
+The specification names the schematic for CMRR. CI runs its 30 seeds with
+the core extracted, which is the stricter case. `make mismatch` ran 300 seeds
+at tt on the schematic, outside CI (worst 84.1 dB, mean 99.1 dB, sigma
+9.3 dB), and the DC output offset with the core extracted had a sigma of
+0.97 mV. The noise is from .noise, to which the noise code adds the thermal
+noise 4kTG of the pseudo-resistors, because ngspice's BSIM4 junctions are
+silent in .noise. The core configuration holds the noise, both phase margins
+and the start-up once more on the extracted core alone, with the same figures.
+
+3.3 Typical curves
+------------------
+
+The gain against frequency at the three corners is shown below, each corner at
+its own supply and temperature. It was made by `make plots` on 2026-12-25
+(doc/gain.py) from the ac testbench with the core extracted. The gain at
+100 Hz is 39.93 dB at tt, 39.92 dB at ss_cold and 39.97 dB at ff_hot, and
+the -3 dB corners are 0.084 Hz and 6705 Hz at tt, 0.070 Hz and 5622 Hz at
+ss_cold, and 0.741 Hz and 7912 Hz at ff_hot.
+
+.. image:: gain.png
+
+The input-referred noise density is shown below, from the same `make plots`
+run (doc/noise.py). It is the total that the noise rows integrate, the
+simulated device noise with the pseudo-resistors' 4kTG added. From 1 Hz to
+1 kHz it integrates to 2.513 uVrms at tt, 2.541 uVrms at ss_cold and
+2.708 uVrms at ff_hot.
+
+.. image:: noise.png
+
+4. Test mode
+============
+
+A tester measures gain and distortion without electrodes. TEST opens the
+electrode switches and ties AP and AN to VCM, a differential tone on TSTP and
+TSTN enters through the 5 pF injection capacitors, and ATB_SEL = 01 puts OUTP
+and OUTN on ATBP and ATBN. The test gain is therefore the normal gain less
+20 dB. FR must be asserted for at least 2 ms after every change of TEST.
+
+The sequence below is the one that bench tester applies from power-up, with
+test_control simulated as the kit's transistor netlists, a 100 mVpp
+differential 100 Hz tone through 1 kOhm, and the bus loaded with 20 pF and
+1 GOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Pins
+     - Time
+   * - power-up and reset
+     - VDD ramped over 0.1 ms, RST_N low
+     - 0 to 2.5 ms
+   * - normal gain
+     - 10 mVpp electrode tone, read at OUTP and OUTN
+     - two periods ending 150 ms after RST_N rises
+   * - test mode
+     - TEST high, FR high for 2.5 ms
+     - 152.5 ms
+   * - bus gain and THD
+     - ATB_SEL = 01, 100 mVpp test tone, read at ATBP and ATBN
+     - two periods ending 150 ms after FR falls
+
+In the CI run of section 3.2 the bus gain less the normal gain was -20.03 dB
+at ss_cold, -20.03 dB at tt and -20.02 dB at ff_hot (row tester_gain), and the
+THD at the bus was at most -77.28 dB (ss_cold, row tester_thd). The readings
+wait 150 ms after each release because the restore switches compress a full
+1 Vpp output swing until their gate ramp has passed it (section 5). THD at the
+bus first meets -60 dB about 130 ms after FR at ss_cold, 80 ms at tt and 40 ms
+at ff_hot. The .ac bench testmode gives the same difference, -20.03 dB at
+worst.
+
+5. Fast restore
+===============
+
+The pseudo-resistors reach several TOhm, so a step of the electrode common
+mode would take minutes to leave the summing nodes. FR closes a restore
+switch across each pseudo-resistor pair, and RST_N low does the same. FR must
+be asserted for at least 2 ms after power-up, after every change of TEST and
+after an electrode is connected. On release the switch gates step to the edge
+of conduction and then ramp at a few V/s, so that the input capacitors keep
+almost none of the electrode signal as offset. The switches are fully open
+about 0.6 s after FR falls.
+
+With a small signal the gain is back within 20 ms of the release: 39.92 dB at
+worst with the electrodes at 0.3 V and 1.5 V DC and 300 mV of offset (row
+restore_gain). With a full 10 mVpp signal present at the release, the switches
+conduct at the signal peaks until the ramp passes the output swing. The gain
+20 ms after FR is then 38.08 dB at ss_cold, and the THD from 20 ms to 40 ms
+is -19.9 dB at ss_cold, -26.2 dB at tt and -53.9 dB at ff_hot. These two
+rows, restore_full_gain and restore_early_thd, are unmet after three recorded
+attempts and are listed as open. Two periods ending 0.2 s after the release
+read -81.1 dB or better at every corner (row restore_settled_thd). A full
+swing should therefore be measured at least 150 ms after FR falls.
+
+6. Behavioural model
+====================
+
+The Verilog-A model (model/maplead.va, compiled with OpenVAF by `make model`)
+is a fully differential amplifier with a midband gain, a high-pass and a
+low-pass pole, a cubic term, an output that saturates as a generalised tanh,
+and white, flicker and pseudo-resistor noise at the input. Its parameters are
+taken at each corner from block runs on the same netlists as section 3.2: the
+cap array's capacitances, an OTA-only .ac and .noise, the pseudo-resistor's
+conductance, and whole-circuit THD at 10, 16 and 20 mVpp. None comes from
+the whole circuit's gain.
+
+The parameters and the model's figures are listed below, from the model bench
+of the CI run of section 3.2. The circuit's own figures are given beside the
+model's where a bench measures them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain at 100 Hz, model (circuit)
+     - 39.934 dB (39.934 dB)
+     - 39.915 dB (39.916 dB)
+     - 39.947 dB (39.966 dB)
+   * - lower pole, model (circuit)
+     - 0.085 Hz (0.084 Hz)
+     - 0.071 Hz (0.070 Hz)
+     - 0.742 Hz (0.741 Hz)
+   * - upper pole, model (circuit)
+     - 6340 Hz (6705 Hz)
+     - 5160 Hz (5622 Hz)
+     - 7696 Hz (7912 Hz)
+   * - noise 1 Hz to 1 kHz, model (circuit)
+     - 2.509 uVrms (2.513 uVrms)
+     - 2.533 uVrms (2.541 uVrms)
+     - 2.707 uVrms (2.708 uVrms)
+   * - input for 1% THD
+     - 26.4 mVpp
+     - 20.5 mVpp
+     - 31.3 mVpp
+   * - dynamic range
+     - 71.4 dB
+     - 69.1 dB
+     - 72.2 dB
+
+The model's upper pole reads 4% to 8% low, because it takes the OTA as a
+single pole. The THD against input amplitude is shown below, the model's from
+1 mVpp to its 1% point with the transistors' at 10, 16 and 20 mVpp beside it.
+It was made by `make thd-sweep` on 2026-12-25 (doc/thd.py), whose model
+bench runs gave the same parameters as the CI run. At 16 mVpp the model is
+within 0.1 dB of the transistors at tt and ff_hot, and 4.8 dB pessimistic at
+ss_cold, where the output clips hard between 16 and 20 mVpp.
+
+.. image:: thd.png
+
+7. Test control
+===============
+
+The decoder is combinational, and under reset its outputs are fixed by gating
+whatever the other inputs are. Each output comes with its complement for the
+transmission gates. The table below gives its function, with an empty cell
+left to the other rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RST_N
+     - FR
+     - TEST
+     - ATB_SEL
+     - S_EL
+     - S_CM
+     - S_INJ
+     - S_INJCM
+     - restore
+     - bus to outputs
+     - VCM on ATBP
+   * - 0
+     - x
+     - x
+     - xx
+     - on
+     - off
+     - off
+     - on
+     - on
+     - off
+     - off
+   * - 1
+     - 1
+     -
+     -
+     -
+     -
+     -
+     -
+     - on
+     -
+     -
+   * - 1
+     - 0
+     -
+     -
+     -
+     -
+     -
+     -
+     - off
+     -
+     -
+   * - 1
+     -
+     - 0
+     -
+     - on
+     - off
+     - off
+     - on
+     -
+     -
+     -
+   * - 1
+     -
+     - 1
+     -
+     - off
+     - on
+     - on
+     - off
+     -
+     -
+     -
+   * - 1
+     -
+     -
+     - 01
+     -
+     -
+     -
+     -
+     -
+     - on
+     - off
+   * - 1
+     -
+     -
+     - 10
+     -
+     -
+     -
+     -
+     -
+     - off
+     - on
+   * - 1
+     -
+     -
+     - 00, 11
+     -
+     -
+     -
+     -
+     -
+     - off
+     - off
+
+The RTL passed a self-checking Icarus bench over all 32 input vectors
+(448 checks) and a reset test of 81 vectors with every input but RST_N at 0,
+1 or x (1134 checks), with no failure and no unknown output. In the analog
+benches it is simulated as sky130_fd_sc_hd transistor netlists. The stock
+OpenROAD flow on sky130hd routed it with no violation, under a 20 ns virtual
+tester clock with 4 ns input and output delays and a 5% derate. The worst
+slack was 8.99 ns at the slow Liberty corner (ss, 100 C, 1.60 V) and 8.35 ns
+at the fast one (ff, -40 C, 1.95 V), both hold. The kit has no fast Liberty
+above 1.95 V. The flow took 47.5 s on 8 cores in the CI run.
+
+8. Area and layout
+==================
+
+The core (ota, cmfb, bias and cap_array) is drawn by one gdstk script and is
+clean in DRC (KLayout and Magic) and LVS (Magic and netgen). The cells and
+their areas are listed below, from the CI run of section 3.2. The core area
+is 286,780 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - ota
+     - 566.0 um x 255.6 um
+     - 144,653 um2
+   * - cmfb
+     - 140.6 um x 99.4 um
+     - 13,976 um2
+   * - bias
+     - 160.1 um x 119.0 um
+     - 19,054 um2
+   * - cap_array
+     - 308.0 um x 354.3 um
+     - 109,098 um2
+
+The input pair is interleaved in its own n-well on the tail, the folding
+sinks, trim sinks and trim reference share one interleaved row, the PNPs form
+a 3 x 3 array with the single device at the centre, and the 222 capacitor
+units fill a 15 x 15 common-centroid grid inside a ring of dummies. The
+picture below shows, from left to right, cap_array, ota, cmfb and bias. It is
+made by `make layout-plot` (doc/core_layout.py).
+
+.. image:: core_layout.png

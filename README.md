@@ -64,6 +64,14 @@ same series chain. The GDS is built from the script and never committed. Every
 bench of the front end simulates the extracted netlists of these four cells
 and the schematics of the others.
 
+The behavioural model, model/maplead.va, is Verilog-A compiled with OpenVAF.
+Its gain, poles, cubic term, clip level and noise are taken at each corner
+from block runs (the cap array's capacitances, an OTA-only .ac and .noise, the
+pseudo-resistor's conductance and whole-circuit THD at three amplitudes), and
+its midband gain is compared with the whole circuit's. The test control has a
+self-checking Icarus bench with a reset test, and goes through the stock
+OpenROAD flow on sky130hd.
+
 ## 2. Pins
 
 The pins of the top level are listed below. Digital inputs are 1.8 V CMOS.
@@ -81,23 +89,32 @@ The pins of the top level are listed below. Digital inputs are 1.8 V CMOS.
 | RST_N | 0 forces normal mode with the bus released and the restore switches closed |
 
 Fast restore must be asserted for at least 2 ms after power-up, after every
-change of TEST and after an electrode is connected. After FR falls, the gain
-is back within 20 ms, and the restore switches are fully open within about
-0.6 s.
+change of TEST and after an electrode is connected. After FR falls, a small
+signal has its gain back within 20 ms, a full 10 mVpp signal needs up to
+150 ms (at ss_cold) before its THD is below -60 dB, and the restore switches
+are fully open within about 0.6 s.
+
+The datasheet, doc/datasheet.rst, gives the electrical characteristics at the
+three corners with their curves, the test mode, fast restore, the behavioural
+model, the test control and the layout.
 
 ## 3. Results
 
 The figures below come from one `make test` run by `.ci/run` in a fresh clone
-(325 s wall time on this machine): the core configuration
-signoff/maplead_core.toml and the front-end configuration
+of commit 381b872 (402 s wall time on this machine, 8 cores): the core
+configuration signoff/maplead_core.toml and the front-end configuration
 signoff/maplead.toml, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
-high passives) and ff_hot (1.98 V, 70 C, low passives). Each is the worst over
-the corners and conditions that its row names. In the column "netlist",
-"extracted core" means ota, cmfb, bias and cap_array from their extracted
-layouts and every other cell from its schematic. signoff prints such mixed
-runs as "on the schematic". The rows from function_tt to flow_slack_fast are
-the specification's, and the rest are the project's own, from the design
-review.
+high passives) and ff_hot (1.98 V, 70 C, low passives). The core
+configuration printed SIGNOFF PASS, and the front-end configuration SIGNOFF
+OPEN with 30 of 32 rows met and the two unmet rows listed in signoff/pending.
+Each figure is the worst over the corners and conditions that its row names.
+In the column "netlist", "extracted core" means ota, cmfb, bias and cap_array
+from their extracted layouts and every other cell from its schematic. signoff
+prints such mixed runs as "on the schematic". "model" is the behavioural
+model with parameters from block runs on those netlists, "RTL" the test
+control in Icarus, and "routed" its layout from the stock OpenROAD flow. The
+rows from function_tt to flow_slack_fast are the specification's, and the rest
+are the project's own.
 
 | row | limit | worst | where | netlist | status |
 | --- | --- | --- | --- | --- | --- |
@@ -111,19 +128,19 @@ review.
 | lower_corner | at most 2 Hz | 0.7408 Hz | ff_hot temp=70 | extracted core | met |
 | testmode | at least -20.3 and at most -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
 | supply_current | at most 20 uA | 17.25 uA | tt | extracted core | met |
-| dynamic_range | at least 66 dB | | | model | not built yet, stretch |
+| dynamic_range | at least 66 dB | 69.14 dB | ss_cold | model | stretch, met |
 | noise_stretch | at most 3 uVrms | 2.708 uVrms | ff_hot | extracted core | stretch, met |
 | stability_dm | at least 60 deg | 90.82 deg | ff_hot | extracted core | met |
 | stability_cm | at least 50 deg | 66.14 deg | ss_cold | extracted core | met |
 | startup | at most 200 us | 75.15 us | ff_hot | extracted core | met |
-| model_gain | at most 0.2 dB | | | model | not built yet |
-| logic_bench | at most 0 | | | | not built yet |
-| logic_reset | at most 0 | | | | not built yet |
-| flow_violations | at most 0 | | | | not built yet |
-| flow_slack_slow | at least 0 ns | | | | not built yet |
-| flow_slack_fast | at least 0 ns | | | | not built yet |
+| model_gain | at most 0.2 dB | 0.0188 dB | ff_hot | model against extracted core | met |
+| logic_bench | at most 0 | 0 | one run | RTL | met |
+| logic_reset | at most 0 | 0 | one run | RTL | met |
+| flow_violations | at most 0 | 0 | slow and fast | routed | met |
+| flow_slack_slow | at least 0 ns | 8.986 ns | ss 100 C 1.60 V | routed | met |
+| flow_slack_fast | at least 0 ns | 8.350 ns | ff -40 C 1.95 V | routed | met |
 | dc_margin | at least 50 mV | 88.88 mV | ff_hot temp=0 vdd=1.62 | extracted core | met |
-| restore_gain | at least 39 and at most 40.5 dB | 39.91 dB | tt | extracted core | met |
+| restore_gain | at least 39 and at most 40.5 dB | 39.92 dB | tt | extracted core | met |
 | restore_full_gain | at least 39 and at most 40.5 dB | 38.08 dB | ss_cold | extracted core | unmet after three attempts, listed in signoff/pending |
 | restore_early_thd | at most -60 dB | -19.89 dB | ss_cold | extracted core | unmet after three attempts, listed in signoff/pending |
 | restore_settled_thd | at most -60 dB | -81.14 dB | ff_hot | extracted core | met |
@@ -134,6 +151,8 @@ review.
 | cmfb_started | at least 0.55 and at most 0.9 V | 0.8533 V | ff_hot | extracted core | met |
 | electrode_switch | at most 2000 Ohm | 1441 Ohm | ss_cold | extracted core | met |
 | dda_sense | at least 0.33 | 0.2733 | ss_cold | extracted core | stretch, unmet |
+| tester_gain | at least -20.3 and at most -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
+| tester_thd | at most -60 dB | -77.28 dB | ss_cold | extracted core | met |
 
 The specification names the schematic for CMRR. CI runs 30 seeds with the
 core extracted, which is the stricter case, and `make mismatch` ran 300 seeds
@@ -152,6 +171,12 @@ fault (a Cf bottom plate drawn on the wrong net) fails LVS.
 | core_stability_cm | at least 50 deg | 66.14 deg | ss_cold | met |
 | core_startup | at most 200 us | 75.15 us | ff_hot | met |
 
+The front-end configuration carries three planted faults, and each fails its
+row in CI: the restore release driven by the wrong polarity (lower_corner),
+the pseudo-resistor pairs drawn as pfet_01v8_lvt, which moves the model's
+f_low from 0.085 Hz to 71.6 Hz at tt (lower_corner), and the reset gate
+dropped from the VCM test-bus enable (logic_reset).
+
 With a 10 mVpp signal present when FR falls, the output is compressed until
 the restore switches open, for up to 0.16 s at ss_cold, which the two unmet
 rows record. Three attempts are recorded in the note "Release of fast restore
@@ -164,7 +189,7 @@ met every row there.
 ## 4. Layout
 
 The drawn cells and their areas are listed below, from the same run. The core
-area is the sum of the four cells, 286,781 um2.
+area is the sum of the four cells, 286,780 um2.
 
 | cell | size | area |
 | --- | --- | --- |
@@ -181,19 +206,21 @@ module).
 
 ## 5. Tools and commands
 
-The project needs ngspice, Magic, netgen, KLayout, Yosys, Python 3 with NumPy,
-pytest and gdstk, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off
-command of this machine. signoff runs DRC, LVS and extraction of the drawn
-cells and every bench at every corner, and holds each figure to its row. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic, netgen, KLayout, Yosys, OpenVAF, Icarus
+Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with
+NumPy, pytest and gdstk, the sky130A kit under $PDK_ROOT, and `signoff`, the
+sign-off command of this machine. The plots also need matplotlib. signoff runs
+DRC, LVS and extraction of the drawn cells and every bench at every corner,
+and holds each figure to its row. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending.
 
 Two commands do all the set-up:
 
 | command | what it does |
 | --- | --- |
 | `make top` | the main job: the whole front end from power-up at tt, printing its gain, supply current, VCM and output common mode |
-| `make test` | the tests: regenerates the generated netlists and compares them, runs the Python tests, draws the core, then `signoff run` on signoff/maplead_core.toml and on signoff/maplead.toml |
+| `make test` | the tests: regenerates the generated netlists and compares them, compiles the model, runs the Python tests, draws the core, then `signoff run` on signoff/maplead_core.toml and on signoff/maplead.toml |
 
 `.ci/run` installs what these use and runs `make test`. Longer runs are make
 targets outside CI, with their results recorded in doc/notes:
@@ -202,5 +229,8 @@ targets outside CI, with their results recorded in doc/notes:
 | --- | --- |
 | `make layout` | draws the four core cells into build/gds |
 | `make layout-plot` | renders doc/core_layout.png |
+| `make model` | compiles model/maplead.va into build/model/maplead.osdi |
+| `make plots` | gain, input noise density and THD against amplitude at three corners (doc/gain.png, doc/noise.png, doc/thd.png) |
+| `make thd-sweep` | THD against amplitude alone, from the model at three corners |
 | `make mismatch` | 300 fixed seeds at tt of benches cmrr (schematic) and offset |
 | `make crossings` | the short benches at eight crossings of the ranges |
