@@ -2,7 +2,7 @@
 
 ## 1. Logic bench
 
-The test control is verified in Icarus 13 by a self-checking SystemVerilog bench (benches/logic/test_control_tb.sv) around rtl/test_control.sv. Its expectation is written from the truth table in section "Test control" of the Maplead architecture, one column group at a time, with 1 meaning a switch is on. The runner `python3 -m maplead.logic_bench` compiles and runs the bench in the run folder, and is the command of bench logic.
+The test control is checked in Icarus 13 by a self-checking SystemVerilog bench (benches/logic/test_control_tb.sv) around rtl/test_control.sv. Its expectation is written from the truth table in section "Test control" of the Maplead architecture, one column group at a time, with 1 meaning a switch is on. The runner `python3 -m maplead.logic_bench` compiles and runs the bench in the run folder, and is the command of bench logic.
 
 The bench applies every one of the 32 input vectors and compares each of the 14 outputs (seven controls and their complements) with the table, 448 checks in all. The reset test then holds RST_N at 0 and sets FR, TEST, ATB_SEL[1] and ATB_SEL[0] each to 0, 1 and x, which gives 81 vectors and 1134 output checks. An output under reset is counted in reset_unknowns when it is x or z, and also when it is known but differs from the reset row.
 
