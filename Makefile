@@ -2,7 +2,9 @@
 # Makefile : Maplead netlists, tests and sign-off
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+HOST_PYTHON ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
@@ -11,9 +13,31 @@ CORE    := signoff/maplead_core.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout layout-plot model check-generated unit signoff test top crossings mismatch clean
+# Bench posts and command benches run "python3 -m maplead...", so the project's
+# own environment goes first on the path.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv netlists layout layout-plot model check-generated unit signoff test top crossings mismatch clean
 
 all: netlists layout model
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+# The system Python may be externally managed (PEP 668), so the project
+# installs its packages into a virtual environment of its own.
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# matplotlib only for the datasheet plots
+$(VENV)/plots-ready: $(VENV)/ready
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Generated netlists
@@ -21,16 +45,16 @@ all: netlists layout model
 
 netlists: circuits/cap_array.sp circuits/test_control.sp
 
-circuits/cap_array.sp: circuits/cap_array.py
+circuits/cap_array.sp: circuits/cap_array.py | $(VENV)/ready
 	$(PYTHON) circuits/cap_array.py $@
 
-circuits/test_control.sp: rtl/test_control.sv scripts/synth_test_control.tcl scripts/netlist_to_spice.py
+circuits/test_control.sp: rtl/test_control.sv scripts/synth_test_control.tcl scripts/netlist_to_spice.py | $(VENV)/ready
 	mkdir -p build/logic
 	yosys -q -c scripts/synth_test_control.tcl
 	$(PYTHON) scripts/netlist_to_spice.py build/logic/test_control.v $@
 
 # The committed netlists must be what their generators give from the sources.
-check-generated:
+check-generated: $(VENV)/ready
 	mkdir -p build/generated
 	$(PYTHON) circuits/cap_array.py build/generated/cap_array.sp
 	cmp circuits/cap_array.sp build/generated/cap_array.sp
@@ -43,7 +67,7 @@ check-generated:
 # Layout of the core
 # ------------------------------------------------------------------------------
 
-layout:
+layout: $(VENV)/ready
 	$(PYTHON) layout/core.py --out build/gds
 
 # the committed picture of the core, from KLayout's Python module
@@ -62,14 +86,14 @@ PLOT_RUNS    := $(foreach bench,ac noise model,$(addprefix plot-run-$(bench)-,$(
 
 # gain, noise density and THD against amplitude at three corners, outside
 # CI, with matplotlib
-plots: layout model
+plots: layout model $(VENV)/plots-ready
 	$(MAKE) --no-print-directory -j $(PLOT_JOBS) $(PLOT_RUNS)
 	$(PYTHON) doc/gain.py --out doc/gain.png $(foreach corner,$(PLOT_CORNERS),build/plots/ac_$(corner)/spec/ac/$(corner))
 	$(PYTHON) doc/noise.py --out doc/noise.png $(foreach corner,$(PLOT_CORNERS),build/plots/noise_$(corner)/spec/noise/$(corner))
 	$(PYTHON) doc/thd.py --out doc/thd.png $(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
 
 # THD against amplitude alone, from the model
-thd-sweep: layout model
+thd-sweep: layout model $(VENV)/plots-ready
 	$(MAKE) --no-print-directory -j $(PLOT_JOBS) $(addprefix plot-run-model-,$(PLOT_CORNERS))
 	$(PYTHON) doc/thd.py --out doc/thd.png $(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
 
@@ -91,7 +115,7 @@ build/model/maplead.osdi: model/maplead.va
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run whole, and either one failing fails the target
@@ -104,7 +128,7 @@ signoff: layout model
 test: check-generated model unit signoff
 
 # whole front end at the typical corner
-top:
+top: layout
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --out build/sim/top
 
 # 300 fixed mismatch seeds at tt, outside CI
@@ -113,7 +137,7 @@ mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 -j $(JOBS) --out build/sim/mismatch_offset
 
 # short benches at the crossings of the ranges, outside CI
-crossings:
+crossings: layout $(VENV)/ready
 	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 clean:
