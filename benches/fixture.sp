@@ -23,7 +23,9 @@ xbs0 SEL0_IN VSS VSS VIO VIO ATB_SEL0 sky130_fd_sc_hd__buf_2
 xbr  RSTN_IN VSS VSS VIO VIO RST_N    sky130_fd_sc_hd__buf_2
 
 * device
-xd   INP INN OUTP OUTN TEST TSTP TSTN FR ATB_SEL1 ATB_SEL0 ATBP ATBN RST_N VDD VSS maplead
+* The OTA outputs are joined to OUTP and OUTN here, as maplead joins them, so
+* that device paths keep one level (ngspice's show cuts names at 20 characters).
+xd   INP INN OUTP OUTN OUTP OUTN TEST TSTP TSTN FR ATB_SEL1 ATB_SEL0 ATBP ATBN RST_N VDD VSS maplead_loop
 
 * ADC and tester loads
 clop OUTP VSS 10p

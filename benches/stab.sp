@@ -2,62 +2,49 @@
 * ------------------------------------------------------------------------------
 * stab.sp : loop gain of the differential and common-mode loops
 * ------------------------------------------------------------------------------
-* The blocks are wired as in maplead.sp, with the loop broken at the OTA
-* outputs. The deck runs twice, with the test bus released and with the
+* The loops are broken inside the top level, maplead_loop of maplead.sp, at the
+* OTA outputs. The deck runs twice, with the test bus released and with the
 * outputs on it (20 pF more on each).
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuits/input_switches.sp
-.include ../circuits/cap_array.sp
-.include ../circuits/ota.sp
-.include ../circuits/cmfb.sp
-.include ../circuits/pseudo_resistor.sp
-.include ../circuits/restore_ramp.sp
-.include ../circuits/bias.sp
-.include ../circuits/atb_mux.sp
+.include ../circuits/maplead.sp
 
 .param vdd = 1.8
 .param bus = 0
 
 * ------------------------------------------------------------------------------
-* Supply, electrodes and switch levels, normal mode
+* Supply, electrodes and tester, normal mode
 * ------------------------------------------------------------------------------
 
 VDD    vdd    0      {vdd}
+VIO    vio    0      {vdd}
 VEL    ecm    0      0.9
 VTS    tcm    0      0.9
 VHI    hi     0      {vdd}
 VLO    lo     0      0
 VBUS   bus    0      {vdd*bus}
-VBUSB  busb   0      {vdd*(1 - bus)}
 RSP    ecm    inp    10k
 RSN    ecm    inn    10k
 RTP    tcm    tstp   1k
 RTN    tcm    tstn   1k
 
-* ------------------------------------------------------------------------------
-* Amplifier, bias and feedback network
-* ------------------------------------------------------------------------------
-
-XSWP   inp tstp vcm ap bp hi lo lo hi lo hi hi lo vdd 0   input_switches
-XSWN   inn tstn vcm an bn hi lo lo hi lo hi hi lo vdd 0   input_switches
-XCAP   ap an bp bn xp xn outp outn 0                      cap_array
-XOTA   xp xn yp yn cmc ibp ibn vdd 0                      ota
-XCMFB  outp outn vcm cmc ibpc vdd 0                       cmfb
-XPRP   xp outn gate 0                                     pseudo_resistor
-XPRN   xn outp gate 0                                     pseudo_resistor
-XREL   lo gate vcm ibpr vdd 0                             restore_ramp
-XBIAS  vcm ibp ibn ibpc ibpr vdd 0                        bias
-XATB   outp outn vcm atbp atbn bus busb lo hi vdd 0       atb_mux
+* digital pins through kit buffers: RST_N 1, FR 0, TEST 0, ATB_SEL 0 and bus
+XBT    lo     0 0 vio vio test     sky130_fd_sc_hd__buf_2
+XBF    lo     0 0 vio vio fr       sky130_fd_sc_hd__buf_2
+XBS1   lo     0 0 vio vio sel1     sky130_fd_sc_hd__buf_2
+XBS0   bus    0 0 vio vio sel0     sky130_fd_sc_hd__buf_2
+XBR    hi     0 0 vio vio rstn     sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Loop break at the OTA outputs
+* Front end, loops open at the OTA outputs
 * ------------------------------------------------------------------------------
+
+XD     inp inn outp outn otap otan test tstp tstn fr sel1 sel0 atbp atbn rstn vdd 0  maplead_loop
 
 * A series source and a shunt current source on each side give Middlebrook's
 * double injection. Both are zero at DC.
-VZP    outp   yp     dc 0 ac 0
-VZN    outn   yn     dc 0 ac 0
+VZP    outp   otap   dc 0 ac 0
+VZN    outn   otan   dc 0 ac 0
 IZP    0      outp   dc 0 ac 0
 IZN    0      outn   dc 0 ac 0
 
@@ -74,7 +61,7 @@ RBN    atbn   0      1G
 
 .control
 set num_threads=1
-save outp outn yp yn vzp#branch vzn#branch
+save outp outn otap otan vzp#branch vzn#branch
 
 * bus released
 * differential: voltage, then current injection
@@ -102,11 +89,11 @@ alter izp acmag=0
 alter izn acmag=0
 
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -vy/vx, Ti = iy/ix
-let tv_dm = -(ac1.yp - ac1.yn)/(ac1.outp - ac1.outn)
+let tv_dm = -(ac1.otap - ac1.otan)/(ac1.outp - ac1.outn)
 let iy_dm = ac2.vzp#branch - ac2.vzn#branch
 let ti_dm = iy_dm/(1 - iy_dm)
 let t_dm  = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
-let tv_cm = -(ac3.yp + ac3.yn)/(ac3.outp + ac3.outn)
+let tv_cm = -(ac3.otap + ac3.otan)/(ac3.outp + ac3.outn)
 let iy_cm = vzp#branch + vzn#branch
 let ti_cm = iy_cm/(1 - iy_cm)
 let t_cm  = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)
@@ -152,11 +139,11 @@ alter izp acmag=0
 alter izn acmag=0
 
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -vy/vx, Ti = iy/ix
-let tv_dm = -(ac5.yp - ac5.yn)/(ac5.outp - ac5.outn)
+let tv_dm = -(ac5.otap - ac5.otan)/(ac5.outp - ac5.outn)
 let iy_dm = ac6.vzp#branch - ac6.vzn#branch
 let ti_dm = iy_dm/(1 - iy_dm)
 let t_dm  = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
-let tv_cm = -(ac7.yp + ac7.yn)/(ac7.outp + ac7.outn)
+let tv_cm = -(ac7.otap + ac7.otan)/(ac7.outp + ac7.outn)
 let iy_cm = vzp#branch + vzn#branch
 let ti_cm = iy_cm/(1 - iy_cm)
 let t_cm  = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)

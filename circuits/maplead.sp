@@ -12,7 +12,14 @@
 .include atb_mux.sp
 .include test_control.sp
 
-.subckt maplead INP INN OUTP OUTN TEST TSTP TSTN FR ATB_SEL1 ATB_SEL0 ATBP ATBN RST_N VDD VSS
+* ------------------------------------------------------------------------------
+* Front end
+* ------------------------------------------------------------------------------
+
+* The OTA outputs come out as OTAP and OTAN, so that bench stab can open both
+* loops at the one point where every feedback path meets. maplead joins them
+* to OUTP and OUTN.
+.subckt maplead_loop INP INN OUTP OUTN OTAP OTAN TEST TSTP TSTN FR ATB_SEL1 ATB_SEL0 ATBP ATBN RST_N VDD VSS
 
 * switches and capacitors
 xswp  INP TSTP VCM AP BP EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B VDD VSS input_switches
@@ -20,7 +27,7 @@ xswn  INN TSTN VCM AN BN EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B VDD VSS input_s
 xcap  AP AN BP BN XP XN OUTP OUTN VSS cap_array
 
 * amplifier
-xota  XP XN OUTP OUTN CMC IBP_OTA IBN_OTA VDD VSS ota
+xota  XP XN OTAP OTAN CMC IBP_OTA IBN_OTA VDD VSS ota
 xcmfb OUTP OUTN VCM CMC IBP_CMFB VDD VSS cmfb
 xprp  XP OUTN RESTORE_GATE VSS pseudo_resistor
 xprn  XN OUTP RESTORE_GATE VSS pseudo_resistor
@@ -40,4 +47,12 @@ cwon  OUTN VSS 50f
 cwvcm VCM  VSS 100f
 cwcmc CMC  VSS 20f
 
+.ends maplead_loop
+
+* ------------------------------------------------------------------------------
+* Top level
+* ------------------------------------------------------------------------------
+
+.subckt maplead INP INN OUTP OUTN TEST TSTP TSTN FR ATB_SEL1 ATB_SEL0 ATBP ATBN RST_N VDD VSS
+xloop INP INN OUTP OUTN OUTP OUTN TEST TSTP TSTN FR ATB_SEL1 ATB_SEL0 ATBP ATBN RST_N VDD VSS maplead_loop
 .ends maplead
