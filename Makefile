@@ -82,7 +82,7 @@ PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_JOBS    ?= 3
 PLOT_RUNS    := $(foreach bench,ac noise model,$(addprefix plot-run-$(bench)-,$(PLOT_CORNERS)))
 
-.PHONY: plots thd-sweep $(PLOT_RUNS)
+.PHONY: plots thd-sweep figures $(PLOT_RUNS)
 
 # gain, noise density and THD against amplitude at three corners, outside
 # CI, with matplotlib
@@ -91,6 +91,12 @@ plots: layout model $(VENV)/plots-ready
 	$(PYTHON) doc/gain.py --out doc/gain.png $(foreach corner,$(PLOT_CORNERS),build/plots/ac_$(corner)/spec/ac/$(corner))
 	$(PYTHON) doc/noise.py --out doc/noise.png $(foreach corner,$(PLOT_CORNERS),build/plots/noise_$(corner)/spec/noise/$(corner))
 	$(PYTHON) doc/thd.py --out doc/thd.png $(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
+
+# the datasheet's table of every row at three corners, from the run folders
+# of one `make test`; RUN names that run in the file's header
+figures: $(VENV)/ready
+	$(PYTHON) doc/figures.py --run "$(RUN)" --out doc/datasheet_figures.rst \
+	  $(CONFIG)=build/signoff/maplead $(CORE)=build/signoff/maplead_core
 
 # THD against amplitude alone, from the model
 thd-sweep: layout model $(VENV)/plots-ready
