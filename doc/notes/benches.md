@@ -26,3 +26,23 @@ The first restore sequence entered test mode with FR low. The bottom plates
 stepped from the electrode levels to VCM and both outputs went to the rails
 until FR was asserted on exit. The sequence now asserts FR after every change
 of TEST, as the part requires.
+
+## 5. Stability bench wired by hand
+
+Bench stab wired the blocks itself, with the loops broken at the OTA outputs,
+and left out the top level's wire loads and test_control, so a change to
+circuits/maplead.sp never reached the stability rows. The top level is now
+maplead_loop, which brings the OTA outputs out as OTAP and OTAN, and maplead,
+which joins them to OUTP and OUTN. Bench stab instantiates maplead_loop with
+its digital pins driven through kit buffers, as the fixture does, and puts
+the injection sources between OTAP and OUTP (OTAN and OUTN). The fixture of
+every other bench joins the same pins at its own instance line, so device
+paths keep one level of hierarchy (ngspice's show cuts names at 20
+characters, which the margin post reads). The phase margins moved by less than
+0.1 degree, with the core extracted (`signoff sim` of both decks at the three
+corners):
+
+| figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| differential, old deck and new (deg) | 90.91, 90.91 | 91.05, 91.05 | 90.82, 90.82 |
+| common mode, old deck and new (deg) | 67.37, 67.43 | 66.14, 66.21 | 68.50, 68.56 |
