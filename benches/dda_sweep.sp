@@ -16,7 +16,7 @@ VDD    vdd    0      {vdd}
 BVCM   vcm    0      v = 0.70*(temper+273.15)/300.15
 IOTAP  ibp    0      0.5u
 IOTAN  0      ibn    0.5u
-ICMP   ibpc   0      0.5u
+ICMP   ibpc   0      0.25u
 
 * ------------------------------------------------------------------------------
 * Forced outputs

@@ -20,28 +20,34 @@ xq8g   VSS VSS emitter8  sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8h   VSS VSS emitter8  sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * NMOS pair, weak inversion for a low gate-source voltage
-xmn1   ngate ngate emitter1 VSS  sky130_fd_pr__nfet_01v8_lvt w=28 l=8 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74  $ wide, 0.17 V branch margin at ss 1.62 V 0 C
-xmn2   pgate ngate rtop     VSS  sky130_fd_pr__nfet_01v8_lvt w=28 l=8 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74  $ L 8 halves the supply drift of VCM against L 4
+xmn1   ngate ngate emitter1 VSS  sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ wide, 0.20 V branch margin at ss 1.62 V 0 C
+xmn2   pgate ngate rtop     VSS  sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ L 8 halves the supply drift of VCM against L 4
 
 * PMOS mirror, unit finger W 7 L 8 carries 0.25 uA
-xmp1   ngate pgate VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=28 l=8 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74  $ 4 fingers, 1 uA branch
-xmp2   pgate pgate VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=28 l=8 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74  $ 4 fingers, 1 uA branch
+xmp1   ngate pgate VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 1 finger, 0.25 uA branch
+xmp2   pgate pgate VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 1 finger, 0.25 uA branch
 
-* PTAT resistor, two units
-xrp1   rtop     rmid     VSS  sky130_fd_pr__res_high_po w=0.69 l=56     $ unit of both strings, 27 kOhm
-xrp2   rmid     emitter8 VSS  sky130_fd_pr__res_high_po w=0.69 l=56     $ 2 units set 1 uA from 55 mV at tt
+* PTAT resistor, eight units
+xrp1   rtop     rp1      VSS  sky130_fd_pr__res_high_po w=0.69 l=56     $ unit of both strings, 27 kOhm
+xrp2   rp1      rp2      VSS  sky130_fd_pr__res_high_po w=0.69 l=56     $ 8 units set 0.25 uA from 55 mV at tt
+xrp3   rp2      rp3      VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrp4   rp3      rp4      VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrp5   rp4      rp5      VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrp6   rp5      rp6      VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrp7   rp6      rp7      VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrp8   rp7      emitter8 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
 
-* VCM string, 26 units
-xrv1   VCM      vstring1 VSS  sky130_fd_pr__res_high_po w=0.69 l=56  $ 13 times the PTAT resistor, 0.72 V at tt
-xrv2   vstring1 vstring2 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv3   vstring2 vstring3 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv4   vstring3 vstring4 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv5   vstring4 vstring5 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv6   vstring5 vstring6 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv7   vstring6 vstring7 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv8   vstring7 vstring8 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv9   vstring8 vstring9 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv10  vstring9 vstring10 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+* VCM string, 52 units
+xrv1   VCM       vstring1  VSS  sky130_fd_pr__res_high_po w=0.69 l=56  $ 6.5 times the PTAT resistor at twice its current, 0.72 V at tt
+xrv2   vstring1  vstring2  VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv3   vstring2  vstring3  VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv4   vstring3  vstring4  VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv5   vstring4  vstring5  VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv6   vstring5  vstring6  VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv7   vstring6  vstring7  VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv8   vstring7  vstring8  VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv9   vstring8  vstring9  VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv10  vstring9  vstring10 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
 xrv11  vstring10 vstring11 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
 xrv12  vstring11 vstring12 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
 xrv13  vstring12 vstring13 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
@@ -57,19 +63,44 @@ xrv22  vstring21 vstring22 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
 xrv23  vstring22 vstring23 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
 xrv24  vstring23 vstring24 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
 xrv25  vstring24 vstring25 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
-xrv26  vstring25 VSS      VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv26  vstring25 vstring26 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv27  vstring26 vstring27 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv28  vstring27 vstring28 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv29  vstring28 vstring29 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv30  vstring29 vstring30 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv31  vstring30 vstring31 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv32  vstring31 vstring32 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv33  vstring32 vstring33 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv34  vstring33 vstring34 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv35  vstring34 vstring35 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv36  vstring35 vstring36 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv37  vstring36 vstring37 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv38  vstring37 vstring38 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv39  vstring38 vstring39 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv40  vstring39 vstring40 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv41  vstring40 vstring41 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv42  vstring41 vstring42 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv43  vstring42 vstring43 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv44  vstring43 vstring44 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv45  vstring44 vstring45 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv46  vstring45 vstring46 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv47  vstring46 vstring47 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv48  vstring47 vstring48 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv49  vstring48 vstring49 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv50  vstring49 vstring50 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv51  vstring50 vstring51 VSS  sky130_fd_pr__res_high_po w=0.69 l=56
+xrv52  vstring51 VSS       VSS  sky130_fd_pr__res_high_po w=0.69 l=56
 
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
 
 * VCM current and decoupling
-* The string leaves VCM at 0.7 MOhm. 10 pF damps charge kicks from the bus
-* switch and the cmfb gates, and with the 20 pF bus on VCM still settles within
-* 100 us of power-up. The 100 pF test-mode step is beyond any practical size.
-xmp3   VCM   pgate VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=28 l=8 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74  $ 4 fingers, 1 uA into the string
+* The string leaves VCM at 1.4 MOhm, so 5 pF keeps the 7 us time constant of
+* 0.7 MOhm and 10 pF. With the 20 pF bus on VCM it settles within 170 us of
+* power-up. The 100 pF test-mode step is beyond any practical size.
+xmp3   VCM   pgate VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=14 l=8 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16  $ 2 fingers, 0.5 uA into the string
 xcv1   VCM   VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
-xcv2   VCM   VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 
 * IBN_OTA source
 xmp4   IBN_OTA pgate VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=14 l=8 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16  $ 2 fingers, 0.5 uA
@@ -80,14 +111,14 @@ xmn3   sinkgate sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.5
 
 * IBP sinks
 xmn4   IBP_OTA  sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 fingers, 0.5 uA
-xmn5   IBP_CMFB sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 fingers, 0.5 uA
+xmn5   IBP_CMFB sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 finger, 0.25 uA
 xmn6   IBP_REL  sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 finger, 0.25 uA
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 
-xms1   start ngate VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, 16 nA at most once ngate is up
+xms1   start ngate VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, 25 nA at most once ngate is up
 xms2   start ngate VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ overpowers xms1 once the core runs
 xms3   pgate start VSS VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pgate down while start is high
 

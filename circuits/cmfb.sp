@@ -10,9 +10,9 @@
 
 * The tails are wide to keep their saturation voltage near 75 mV, because with
 * the slow lvt threshold at 1.62 V and 70 C they get only 0.16 V.
-XPB    IBP    IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=60   l=10 nf=4  ad=8.7   as=13.05 pd=61.16 ps=91.74  $ unit, 0.5 uA
-XTA    taila  IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120  l=10 nf=8  ad=17.4  as=21.75 pd=122.3 ps=152.9  $ 2 units, 1 uA
-XTB    tailb  IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120  l=10 nf=8  ad=17.4  as=21.75 pd=122.3 ps=152.9  $ 2 units, 1 uA
+XPB    IBP    IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=30   l=10 nf=2  ad=4.35  as=8.7   pd=30.58 ps=61.16  $ 2 fingers, 0.25 uA
+XTA    taila  IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120  l=10 nf=8  ad=17.4  as=21.75 pd=122.3 ps=152.9  $ 8 fingers, 1 uA
+XTB    tailb  IBP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120  l=10 nf=8  ad=17.4  as=21.75 pd=122.3 ps=152.9  $ 8 fingers, 1 uA
 
 * ------------------------------------------------------------------------------
 * Sense pairs
