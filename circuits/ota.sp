@@ -80,8 +80,8 @@ XNB3   gbn    gbn   VSS    VSS    sky130_fd_pr__nfet_01v8     w=33   l=20 nf=1  
 * XP folds into the OUTN branch, so XP rising pulls OUTN down. The pair has its
 * own n-well on the tail, which keeps the body effect out of the input stack.
 XT     tail   vbp   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=90   l=10 nf=12 ad=13.05 as=15.22 pd=93.48 ps=109.1  $ 12 units, 6 uA
-XIP    foldn  XP    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=200  l=4  nf=10 ad=29    as=34.8  pd=202.9 ps=243.5  $ 800 um2, gm/Id 17
-XIN    foldp  XN    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=200  l=4  nf=10 ad=29    as=34.8  pd=202.9 ps=243.5  $ 800 um2, gm/Id 17
+XIP    foldn  XP    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=200  l=4  nf=10 ad=34.8  as=29    pd=243.5 ps=202.9  $ 800 um2, gm/Id 17, both end drains of the ABBA row
+XIN    foldp  XN    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=200  l=4  nf=10 ad=29    as=29    pd=202.9 ps=202.9  $ 800 um2, gm/Id 17, tail strips shared with XIP
 
 * ------------------------------------------------------------------------------
 * Folding sinks

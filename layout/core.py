@@ -16,6 +16,7 @@ and a via.
 import argparse
 import os
 import pathlib
+import sys
 
 import gdstk
 
@@ -330,13 +331,15 @@ def tap_strip(cell, x_left, x_right, tap_y, implant):
     return rail_y
 
 
-def mos_row(cell, spine, x0, y0, kind, w, l, fingers, rail, lvt=False, top_tap=False):
+def mos_row(cell, spine, x0, y0, kind, w, l, fingers, rail, lvt=False, top_tap=False, crossed=None):
     """One row of fingers of width w and length l: a tap strip below, the
     gate channel, the diffusion and the strip channel above. Tap columns stand
     where the finger list holds TIE, and a second tap strip above the channel
     if top_tap, so that every diffusion lies within the 15 um latch-up reach
     of a tap. kind is "n" or "p", rail the tap's net (a p row's well net).
-    Channel tracks follow the spine's column order. Returns the row's top y."""
+    Channel tracks follow the spine's column order. The two gate nets in
+    crossed swap tracks at the middle of their fingers, so that each has the
+    same neighbours over the row. Returns the row's top y."""
     parts, column_right = segments(fingers)
     islands = [island for _, part in parts for island in place_fingers(part)]
     gate_nets = sorted({net for _, gates in islands for net in gates} - {rail}, key=spine.x.get)
@@ -353,7 +356,7 @@ def mos_row(cell, spine, x0, y0, kind, w, l, fingers, rail, lvt=False, top_tap=F
 
     x = x0 + 0.5
     x_left = x
-    strip_centres, columns, spans = [], [], []
+    strip_centres, columns, spans, crossed_gates = [], [], [], []
 
     def column():
         nonlocal x
@@ -382,6 +385,10 @@ def mos_row(cell, spine, x0, y0, kind, w, l, fingers, rail, lvt=False, top_tap=F
                     square(cell, LICON, gc, yc, 0.17)
                     rect(cell, LI, gc - 0.085, yc - 0.165, gc + 0.085, yc + 0.165)
                     square(cell, MCON, gc, yc, 0.17)
+                    if crossed and gate_net in crossed:
+                        crossed_gates.append((gc, yc, gate_net))
+                        x += l
+                        continue
                     track_y = gates.y.get(gate_net, rail_y)
                     rect(cell, MET1, gc - STRAP_W / 2, track_y - 0.16, gc + STRAP_W / 2, yc + 0.145)
                     via1(cell, gc, track_y)
@@ -431,9 +438,48 @@ def mos_row(cell, spine, x0, y0, kind, w, l, fingers, rail, lvt=False, top_tap=F
     for xc in strip_centres:
         square(cell, VIA1, xc, rail_y, 0.15)
     for net, y in gates.y.items():
-        spine.track(cell, net, x_left - 0.3, y)
+        if not (crossed and net in crossed):
+            spine.track(cell, net, x_left - 0.3, y)
     for net, y in strips_channel.y.items():
         spine.track(cell, net, x_left - 0.3, y)
+
+    # crossed gate tracks: they swap at the middle of their fingers, and twice
+    # more on the way to the spine, a quarter of the way from each end and
+    # halfway between two columns. The net on the upper track steps down in
+    # met1 under the other's met2 step, so each steps once in met1 over the
+    # substrate.
+    if crossed:
+        upper, lower = sorted(crossed, key=gates.y.get, reverse=True)
+        y_high, y_low = gates.y[upper], gates.y[lower]
+        x_mid = snap(sum(gc for gc, _, _ in crossed_gates) / len(crossed_gates))
+        for gc, yc, gate_net in crossed_gates:
+            track_y = gates.y[gate_net] if gc < x_mid else gates.y[lower if gate_net == upper else upper]
+            rect(cell, MET1, gc - STRAP_W / 2, track_y - 0.16, gc + STRAP_W / 2, yc + 0.145)
+            via1(cell, gc, track_y)
+        x_start = x_left - 0.3
+        x_out = 2 * x_mid - x_start
+        x_end = max(spine.x[net] for net in crossed) + 0.2
+        first_column = min(spine.x.values())
+
+        def between_columns(x):
+            return snap(first_column + SPINE_PITCH * (round((x - first_column) / SPINE_PITCH - 0.5) + 0.5))
+
+        crossings = [x_mid] + [between_columns(x_out + share * (x_end - x_out)) for share in (0.25, 0.75)]
+        assert x_right + 1.0 < crossings[1] < crossings[2] < min(spine.x[net] for net in crossed) - 1.0
+        on_high, on_low = upper, lower
+        starts = {upper: x_start, lower: x_start}
+        for x in crossings:
+            rect(cell, MET2, starts[on_high], y_high - TRACK_W / 2, x - 0.7, y_high + TRACK_W / 2)
+            rect(cell, MET2, starts[on_low], y_low - TRACK_W / 2, x + TRACK_W / 2, y_low + TRACK_W / 2)
+            rect(cell, MET2, x - TRACK_W / 2, y_low, x + TRACK_W / 2, y_high)
+            via1(cell, x - 0.7, y_high)
+            via1(cell, x + 0.7, y_low)
+            rect(cell, MET1, x - 0.7 - STRAP_W / 2, y_low - STRAP_W / 2, x - 0.7 + STRAP_W / 2, y_high)
+            rect(cell, MET1, x - 0.7, y_low - STRAP_W / 2, x + 0.7, y_low + STRAP_W / 2)
+            starts[on_high], starts[on_low] = x + 0.7, x - TRACK_W / 2
+            on_high, on_low = on_low, on_high
+        spine.track(cell, on_high, starts[on_high], y_high)
+        spine.track(cell, on_low, starts[on_low], y_low)
     return top
 
 
@@ -541,6 +587,61 @@ def kit_pnp():
 # ota
 # ------------------------------------------------------------------------------
 
+# Matched patterns, one letter a unit. Each is common-centroid on its own:
+# the pair's ABBA row, and each sink row for XSP (P) against XSN (N) and XTP (T)
+# against XTN (t). Seven sinks a side split four and three, and mirrored rows
+# would miss by a seventh of the row pitch. XDC (C), XNB1 (1) and XNB3 (3) fill
+# the three-unit row.
+PAIR_PATTERN  = "ABBA" * 5
+SINK_PATTERNS = ["PNNPTttTPNNP", "CPNN1PPN3C"]
+
+# centroid offsets allowed, in um
+MATCHED = [("XIP", "XIN", 0.0), ("XSP", "XSN", 0.0), ("XTP", "XTN", 0.0)]
+
+
+def gate_centres(fingers, l):
+    """(device, x) of each gate of a row drawn from x = 0, as mos_row places them."""
+    parts, _ = segments(fingers)
+    centres = []
+    x = 0.5
+    for has_column, part in parts:
+        if has_column:
+            x += TAP_COLUMN + TAP_SPACE
+        devices = iter(finger.device for finger in part)
+        for strips, gates in place_fingers(part):
+            for index in range(len(strips)):
+                x += STRIP
+                if index < len(gates):
+                    centres.append((next(devices), x + l / 2))
+                    x += l
+            x += 0.5
+    return centres
+
+
+def check_matched(rows):
+    """Asserts the centroid offset of each matched pair in every row that holds
+    it and over the whole cell. rows holds (y, [(device, x)])."""
+    def centroid(points):
+        return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+    def offset(places, first, second):
+        (x1, y1), (x2, y2) = centroid(places[first]), centroid(places[second])
+        return ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
+
+    everywhere = {}
+    for y, centres in rows:
+        places = {}
+        for device, x in centres:
+            places.setdefault(device, []).append((x, y))
+            everywhere.setdefault(device, []).append((x, y))
+        for first, second, bound in MATCHED:
+            if first in places or second in places:
+                assert len(places.get(first, [])) == len(places.get(second, [])), (first, second, y)
+                assert offset(places, first, second) <= bound + 1e-6, (first, second, y)
+    for first, second, bound in MATCHED:
+        assert offset(everywhere, first, second) <= bound + 1e-6, (first, second)
+
+
 def ota_rows():
     # P row A, W 7.5 L 10, tail source and bias units
     row_a = (dummy("VDD")
@@ -559,30 +660,29 @@ def ota_rows():
              + units("XPCN", "IBP", "OUTN", "srcn", 3)
              + dummy("VDD"))
 
-    # P row C, W 20 L 4, input pair ABBA by finger pairs
-    pair = {"A": units("XIP", "XP", "foldn", "tail", 2),
-            "B": units("XIN", "XN", "foldp", "tail", 2)}
-    row_c = dummy("tail")
-    for key in "ABBAABBAAB":
+    # P row C, W 20 L 4, input pair as single fingers in ABBA order. Both ends
+    # are XIP drains, so a tap column parts them from the dummies on tail.
+    pair = {"A": units("XIP", "XP", "foldn", "tail"),
+            "B": units("XIN", "XN", "foldp", "tail")}
+    row_c = []
+    for key in PAIR_PATTERN:
         row_c += pair[key]
-    row_c += dummy("tail")
+    row_c = dummy("tail") + [TIE] + row_c + [TIE] + dummy("tail")
 
-    # N row D, W 33 L 20, folding sinks with trims and references in the centre
+    # N rows D, W 33 L 20, folding and trim sinks with their references
     sink = {"P": units("XSP", "vbn", "foldp", "degp"),
-            "N": units("XSN", "vbn", "foldn", "degn")}
-    row_d = dummy("VSS")
-    for key in "PNPNPNP":
-        row_d += sink[key]
-    row_d += (units("XNB1", "vbn", "nbn", "dbn")
-              + units("XTP", "CMC", "foldp", "VSS")
-              + units("XTN", "CMC", "foldn", "VSS")
-              + units("XDC", "CMC", "dcm", "VSS", 2)
-              + units("XTN", "CMC", "foldn", "VSS")
-              + units("XTP", "CMC", "foldp", "VSS")
-              + units("XNB3", "gbn", "gbn", "VSS"))
-    for key in "NPNPNPN":
-        row_d += sink[key]
-    row_d = tapped(row_d + dummy("VSS"))
+            "N": units("XSN", "vbn", "foldn", "degn"),
+            "T": units("XTP", "CMC", "foldp", "VSS"),
+            "t": units("XTN", "CMC", "foldn", "VSS"),
+            "C": units("XDC", "CMC", "dcm", "VSS"),
+            "1": units("XNB1", "vbn", "nbn", "dbn"),
+            "3": units("XNB3", "gbn", "gbn", "VSS")}
+    rows_d = []
+    for pattern in SINK_PATTERNS:
+        fingers = dummy("VSS")
+        for key in pattern:
+            fingers += sink[key]
+        rows_d.append(tapped(fingers + dummy("VSS")))
 
     # N row E, W 8 L 4, cascodes
     row_e = (dummy("VSS")
@@ -594,36 +694,40 @@ def ota_rows():
     # N row F, W 50 L 2 lvt, trim reference cascode
     row_f = [TIE] + dummy("VSS") + units("XDCC", "CMC", "CMC", "dcm", 2) + dummy("VSS") + [TIE]
 
-    #        kind  w     l     fingers    rail    lvt    top tap
-    return [("n", 50.0, 2.0,  row_f,     "VSS",  True,  False),
-            ("n", 8.0,  4.0,  row_e,     "VSS",  False, False),
-            ("n", 33.0, 20.0, row_d,     "VSS",  False, False),
-            ("p", 20.0, 4.0,  row_c,     "tail", True,  True),
-            ("p", 12.0, 2.0,  row_b,     "VDD",  True,  False),
-            ("p", 7.5,  10.0, row_a,     "VDD",  True,  False)]
+    #        kind  w     l     fingers    rail    lvt    top tap  crossed
+    return [("n", 50.0, 2.0,  row_f,     "VSS",  True,  False,   None),
+            ("n", 8.0,  4.0,  row_e,     "VSS",  False, False,   None),
+            ("n", 33.0, 20.0, rows_d[1], "VSS",  False, False,   None),
+            ("n", 33.0, 20.0, rows_d[0], "VSS",  False, False,   None),
+            ("p", 20.0, 4.0,  row_c,     "tail", True,  True,    ("XP", "XN")),
+            ("p", 12.0, 2.0,  row_b,     "VDD",  True,  False,   None),
+            ("p", 7.5,  10.0, row_a,     "VDD",  True,  False,   None)]
 
 
 OTA_RES_W     = 0.35
 OTA_RESISTORS = [(30.0, [("vbp", "IBP", 10), ("IBN", "gbn", 20)]),
                  (20.0, [("dbn", "VSS", 7), ("degp", "VSS", 1), ("degn", "VSS", 1)])]
 OTA_PORTS     = ("XP", "XN", "OUTP", "OUTN", "CMC", "IBP", "IBN", "VDD", "VSS")
+OTA_TWINS     = [("XP", "XN"), ("srcp", "srcn"), ("OUTP", "OUTN"), ("degp", "degn"), ("foldp", "foldn")]
 
 # The spine puts the halves' nets either side of the rails, and each strip
 # channel takes the same order with its rail inside, so that foldp and foldn
-# (and OUTP and OUTN) never run side by side.
+# (and OUTP and OUTN) never run side by side. XP and XN stand together ahead
+# of them, past the last crossing of their tracks.
 OTA_NETS = ["nbp", "nbr", "IBP", "IBN", "dbn", "nbn", "gbn", "dcm", "vbp", "vbn", "CMC",
-            "XP", "srcp", "OUTP", "degp", "foldp",
+            "XP", "XN",
+            "srcp", "OUTP", "degp", "foldp",
             "VSS", "VDD", "tail",
-            "foldn", "degn", "OUTN", "srcn", "XN"]
+            "foldn", "degn", "OUTN", "srcn"]
 
 
 def ota():
     cell = gdstk.Cell("ota")
-    mos_rows = [(kind, w, l, orient(fingers), rail, lvt, top_tap)
-                for kind, w, l, fingers, rail, lvt, top_tap in ota_rows()]
+    mos_rows = [(kind, w, l, orient(fingers), rail, lvt, top_tap, crossed)
+                for kind, w, l, fingers, rail, lvt, top_tap, crossed in ota_rows()]
 
     # right edges aligned on the spine
-    widths = [row_width(fingers, l) for _, _, l, fingers, _, _, _ in mos_rows]
+    widths = [row_width(fingers, l) for _, _, l, fingers, _, _, _, _ in mos_rows]
     widths += [res_width(OTA_RES_W, chains) for _, chains in OTA_RESISTORS]
     right = snap(max(widths))
     spine = Spine(OTA_NETS, right + 2.0)
@@ -632,9 +736,17 @@ def ota():
     for l, chains in OTA_RESISTORS:
         x0 = snap(right - res_width(OTA_RES_W, chains))
         y = snap(res_row(cell, spine, x0, y, OTA_RES_W, l, chains) + ROW_GAP)
-    for kind, w, l, fingers, rail, lvt, top_tap in mos_rows:
+    placed = []
+    for kind, w, l, fingers, rail, lvt, top_tap, crossed in mos_rows:
         x0 = snap(right - row_width(fingers, l))
-        y = snap(mos_row(cell, spine, x0, y, kind, w, l, fingers, rail, lvt, top_tap) + ROW_GAP)
+        placed.append((y, [(device, x0 + x) for device, x in gate_centres(fingers, l)]))
+        y = snap(mos_row(cell, spine, x0, y, kind, w, l, fingers, rail, lvt, top_tap, crossed) + ROW_GAP)
+    check_matched(placed)
+
+    # each P track runs on to its twin's column, so both have one length
+    for net, twin in OTA_TWINS:
+        for y in spine.tracks[net]:
+            rect(cell, MET2, spine.x[net], y - TRACK_W / 2, spine.x[twin] + 0.2, y + TRACK_W / 2)
 
     spine.draw(cell, ports=OTA_PORTS)
     return cell
@@ -654,13 +766,14 @@ TAIL_GAP   = 1.0
 def cmfb():
     cell = gdstk.Cell("cmfb")
 
-    # tails, two rows of A B P B A and B A P A B drain strips
+    # tails, two rows of A B P B A and B A D A B drain strips, XPB in the
+    # first row and two dummies in its place in the second
     drains = {"XTA": "taila", "XTB": "tailb", "XPB": "IBP"}
     tail_rows = []
-    for plan in (("XTA", "XTB", "XPB", "XTB", "XTA"), ("XTB", "XTA", "XPB", "XTA", "XTB")):
+    for plan in (("XTA", "XTB", "XPB", "XTB", "XTA"), ("XTB", "XTA", None, "XTA", "XTB")):
         fingers = dummy("VDD")
         for device in plan:
-            fingers += units(device, "IBP", drains[device], "VDD", 2)
+            fingers += units(device, "IBP", drains[device], "VDD", 2) if device else dummy("VDD") + dummy("VDD")
         tail_rows.append(fingers + dummy("VDD"))
 
     # sense pairs, each source shared with its dummy and the drains facing
@@ -712,18 +825,18 @@ def cmfb():
 # ------------------------------------------------------------------------------
 
 BIAS_NETS    = ["VSS", "VDD", "VCM", "IBP_OTA", "IBN_OTA", "IBP_CMFB", "IBP_REL", "emitter1", "emitter8",
-                "ngate", "pgate", "rtop", "sinkgate", "start", "vstring13"]
+                "ngate", "pgate", "rtop", "sinkgate", "start", "vstring26"]
 BIAS_PORTS   = ("VCM", "IBP_OTA", "IBN_OTA", "IBP_CMFB", "IBP_REL", "VDD", "VSS")
 BIAS_ROW_GAP = 1.5
 LEFT_Y       = 4.5   # first row left of the resistors, clear of their bottom channel
 
 MIRROR    = {"xmp1": "ngate", "xmp2": "pgate", "xmp3": "VCM", "xmp4": "IBN_OTA", "xmp5": "sinkgate"}
-PMOS_PLAN = [("xmp4", "xmp3", "xmp1", "xmp2"), ("xmp5", "xmp2", "xmp1", "xmp3")]
+PMOS_PLAN = [("xmp4", "xmp1", "xmp2", "xmp3"), ("xmp3", "xmp5", "xmp4")]
 
 # resistor string with the PTAT pair in the middle
 BIAS_RES_W  = 0.69
 BIAS_RES_L  = 56
-BIAS_CHAINS = [("VCM", "vstring13", 13), ("rtop", "emitter8", 2), ("vstring13", "VSS", 13)]
+BIAS_CHAINS = [("VCM", "vstring26", 26), ("rtop", "emitter8", 8), ("vstring26", "VSS", 26)]
 
 PNP_PITCH = 6.44    # collector rings abut, and the bases stay 1.27 apart
 PNP_ARRAY = 2 * PNP_PITCH + PNP_SIZE
@@ -794,17 +907,17 @@ def pnp_array(cell, spine, x0, y0):
     return escape + TRACK_W / 2
 
 
-def mim_stack(cell, spine, x0, y0, top_net, bottom_net):
-    """Two MIM caps stacked on one met3 bottom plate, which runs right into the
-    bottom net's spine column. Each top plate is reached by a via3 cluster at
-    its centre and a met4 strap to the top net's column. Returns the straps'
+def mim_stack(cell, spine, x0, y0, top_net, bottom_net, count):
+    """count MIM caps stacked on one met3 bottom plate, which runs right into
+    the bottom net's spine column. Each top plate is reached by a via3 cluster
+    at its centre and a met4 strap to the top net's column. Returns the straps'
     y for the spine."""
     column = spine.x[bottom_net]
     assert column - SPINE_W / 2 >= x0 + MIM_WIDTH - 0.2
-    height = 2 * MIM_SIDE + MIM_GAP + 2 * MIM_MARGIN
+    height = count * MIM_SIDE + (count - 1) * MIM_GAP + 2 * MIM_MARGIN
     rect(cell, MET3, x0, y0, column + SPINE_W / 2, y0 + height)
     straps = []
-    for index in range(2):
+    for index in range(count):
         left, bottom = x0 + MIM_MARGIN, y0 + MIM_MARGIN + index * (MIM_SIDE + MIM_GAP)
         rect(cell, CAPM, left, bottom, left + MIM_SIDE, bottom + MIM_SIDE)
         xc, yc = left + MIM_SIDE / 2, snap(bottom + MIM_SIDE / 2)
@@ -820,19 +933,18 @@ def mim_stack(cell, spine, x0, y0, top_net, bottom_net):
 def bias():
     cell = gdstk.Cell("bias")
 
-    # PMOS mirror in two rows, xmp1 and xmp2 crossed between them
+    # PMOS mirror in two rows of single fingers, the core pair side by side
     pmos_rows = []
     for plan in PMOS_PLAN:
         fingers = dummy("VDD")
         for device in plan:
-            fingers += units(device, "pgate", MIRROR[device], "VDD", 1 if device == "xmp5" else 2)
-        pmos_rows.append(fingers + dummy("VDD"))
+            fingers += units(device, "pgate", MIRROR[device], "VDD")
+        pmos_rows.append(orient(fingers + dummy("VDD")))
 
-    # NMOS pair, ABBA
+    # NMOS pair
     pair = (dummy("VSS")
-            + units("xmn1", "ngate", "ngate", "emitter1", 2)
-            + units("xmn2", "ngate", "pgate", "rtop", 4)
-            + units("xmn1", "ngate", "ngate", "emitter1", 2)
+            + units("xmn1", "ngate", "ngate", "emitter1")
+            + units("xmn2", "ngate", "pgate", "rtop")
             + dummy("VSS"))
 
     # sinks, the single fingers meeting at a diffusion break
@@ -840,7 +952,7 @@ def bias():
              + units("xmn4", "sinkgate", "IBP_OTA", "VSS", 2)
              + units("xmn3", "sinkgate", "sinkgate", "VSS")
              + [flipped(Finger("xmn6", "sinkgate", "IBP_REL", "VSS"))]
-             + units("xmn5", "sinkgate", "IBP_CMFB", "VSS", 2)
+             + units("xmn5", "sinkgate", "IBP_CMFB", "VSS")
              + dummy("VSS"))
 
     # start-up
@@ -872,7 +984,7 @@ def bias():
     for fingers in pmos_rows:
         y = mos_row(cell, spine, 0, y, "p", 7, 8, fingers, "VDD", lvt=True) + BIAS_ROW_GAP
 
-    straps = mim_stack(cell, spine, cap_x, 0, "VCM", "VSS")
+    straps = mim_stack(cell, spine, cap_x, 0, "VCM", "VSS", 1)
     spine.draw(cell, ports=BIAS_PORTS, extra={"VCM": straps, "VSS": straps})
     return cell
 
@@ -912,8 +1024,8 @@ NETS = {
     "D": ("VSS",  "VSS"),
 }
 
-# Channel lines from the top and spine columns from the array outwards. The
-# order is mirrored about VSS so that AP and AN see the same neighbours.
+# Channel slots from the top of each gap between rows. Read backwards with
+# the twins swapped, the order is the same, as the array is turned half a turn.
 BOTTOM_ORDER = ["AP", "BP", "OUTN", "VSS", "OUTP", "BN", "AN"]
 
 
@@ -954,35 +1066,77 @@ CAP_PITCH_Y = 20.50   # 4.84 um capm gap holds the met2 channel
 LINE_W      = 0.50    # met4 top-plate line
 STUB_W      = 0.40
 TAB_W       = 0.40
-FIRST_LINE  = 0.55    # plate edge to the first met2 line
+TAB_SHIFT   = 1.00    # tab off the unit's centre, P left and N right
+BAR_GAP     = 1.00    # plate edge to a collector
 BAR_H       = 2.00    # met4 collectors
 SPINE_GAP   = 2.00    # plate edge to the first met3 column
+TAP_GAP     = 2.50    # collector to the substrate tap strip
 
 # Magic keeps unrelated met3 1.34 um from a capm (capm.11), far more than the
-# KLayout deck asks, so tab ends and spine columns are spaced to that.
+# KLayout deck asks. The tabs of a gap stop at its middle slot and the spine
+# columns stand clear of the plates, to keep that distance.
+
+# Spine columns from the array outwards. P bottom plates leave to the right
+# and N ones to the left, and VSS tracks join both sides.
+RIGHT_COLUMNS = ["AP", "BP", "OUTN", "VSS"]
+LEFT_COLUMNS  = ["AN", "BN", "OUTP", "VSS"]
 
 
 def plate_bottom(yc):
     return yc - UNIT / 2 - MARGIN
 
 
-def unit(cell, xc, yc, line_y, top_line_x):
-    """One capm with its met3 plate, a tab down to its met2 line and the top
-    plate contact. top_line_x is None for a dummy."""
+def plate_top(yc):
+    return yc + UNIT / 2 + MARGIN
+
+
+def tab_sides(letter, row, column, middle_row, middle_column):
+    """-1 for a tab down into the gap below, +1 up into the gap above. P units
+    go down and N units up. Dummies point towards the middle row, and in it
+    towards the centre, so that each tab's twin lies half a turn away; the
+    centre dummy is its own twin and takes both."""
+    if letter != "D":
+        return (-1,) if letter.isupper() else (1,)
+    key = (row - middle_row) or (column - middle_column)
+    return (-1, 1) if key == 0 else ((-1,) if key < 0 else (1,))
+
+
+def unit(cell, xc, yc, slots, top_line_x):
+    """One capm with its met3 plate, tabs to the channel slots and the top
+    plate contact. slots holds (side, slot y); top_line_x is None for a dummy,
+    whose top plate drops to its own tabs."""
     half = UNIT / 2
     rect(cell, CAPM, xc - half, yc - half, xc + half, yc + half)
     rect(cell, MET3, xc - half - MARGIN, yc - half - MARGIN, xc + half + MARGIN, yc + half + MARGIN)
-    bottom = plate_bottom(yc)
-    rect(cell, MET3, xc - TAB_W / 2, line_y, xc + TAB_W / 2, bottom + 0.1)
-    via2(cell, xc, line_y)
     via3(cell, xc, yc)
-    if top_line_x is None:
-        # dummy top plate down to its own tab, clear of the capm
-        drop_y = bottom - 0.25
-        via3(cell, xc, drop_y)
-        rect(cell, MET4, xc - STUB_W / 2, drop_y, xc + STUB_W / 2, yc)
-    else:
+    for side, slot_y in slots:
+        tab_x = xc + side * TAB_SHIFT
+        edge = plate_top(yc) if side > 0 else plate_bottom(yc)
+        rect(cell, MET3, tab_x - TAB_W / 2, slot_y, tab_x + TAB_W / 2, edge - side * 0.1)
+        via2(cell, tab_x, slot_y)
+        if top_line_x is None:
+            drop_y = edge + side * 0.25
+            via3(cell, tab_x, drop_y)
+            rect(cell, MET4, tab_x - STUB_W / 2, drop_y, tab_x + STUB_W / 2, yc - side * STUB_W / 2)
+            rect(cell, MET4, tab_x, yc - STUB_W / 2, xc, yc + STUB_W / 2)
+    if top_line_x is not None:
         rect(cell, MET4, xc, yc - STUB_W / 2, top_line_x, yc + STUB_W / 2)
+
+
+def asymmetric_layers(cell, xc, yc):
+    """Layers on which the drawing, labels aside, differs from its own image
+    turned half a turn about (xc, yc). With none, every P net's parasitics
+    are those of its N twin."""
+    layers = {}
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) in PIN.values():
+            continue
+        layers.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    for (layer, datatype), polygons in layers.items():
+        turned = [polygon.copy().rotate(3.141592653589793, (xc, yc)) for polygon in polygons]
+        rest = gdstk.boolean(polygons, turned, "xor", precision=1e-3)
+        if sum(polygon.area() for polygon in rest) > 1e-3:
+            yield layer, datatype
 
 
 def cap_array(pattern=PATTERN, name="cap_array"):
@@ -990,6 +1144,7 @@ def cap_array(pattern=PATTERN, name="cap_array"):
     check_centroids(grid)
     cell = gdstk.Cell(name)
     rows, columns = len(grid), len(grid[0])
+    middle_row, middle_column = (rows - 1) // 2, (columns - 1) // 2
 
     def centre(row, column):
         return column * CAP_PITCH_X, (rows - 1 - row) * CAP_PITCH_Y
@@ -1000,25 +1155,52 @@ def cap_array(pattern=PATTERN, name="cap_array"):
     # top-plate lines alternate XP and XN between the columns
     gap_net = {gap: ("XP" if gap % 2 else "XN") for gap in range(1, columns)}
     x_left, x_right = -UNIT / 2 - MARGIN, (columns - 1) * CAP_PITCH_X + UNIT / 2 + MARGIN
-    spine = Spine(BOTTOM_ORDER, x_right + SPINE_GAP)
+    column_x = {}
+    for index, net in enumerate(RIGHT_COLUMNS):
+        column_x[("right", net)] = snap(x_right + SPINE_GAP + index * SPINE_PITCH)
+    for index, net in enumerate(LEFT_COLUMNS):
+        column_x[("left", net)] = snap(x_left - SPINE_GAP - index * SPINE_PITCH)
+    column_ys = {key: [] for key in column_x}
 
-    # units and channels
+    def track(net, y, x_from=None):
+        """P tracks run right and N tracks left, each across the whole array;
+        VSS tracks span both spines."""
+        sides = [side for side in ("right", "left") if (side, net) in column_x]
+        ends = [column_x[(side, net)] + (0.2 if side == "right" else -0.2) for side in sides]
+        if len(ends) == 1:
+            ends.append(x_from if x_from is not None else (x_left - 0.5 if sides[0] == "right" else x_right + 0.5))
+        rect(cell, MET2, min(ends), y - TRACK_W / 2, max(ends), y + TRACK_W / 2)
+        for side in sides:
+            via2(cell, column_x[(side, net)], y)
+            column_ys[(side, net)].append(y)
+
+    # channel slots in each gap between rows, BOTTOM_ORDER from the top
+    def slot_y(gap, net):
+        middle = (centre(gap, 0)[1] + centre(gap + 1, 0)[1]) / 2
+        return snap(middle + (len(BOTTOM_ORDER) // 2 - BOTTOM_ORDER.index(net)) * TRACK_PITCH)
+
+    used = {}
     for row, text in enumerate(grid):
-        nets = [net for net in BOTTOM_ORDER if any(NETS[letter][0] == net for letter in text)]
-        channel = Channel(nets, plate_bottom(centre(row, 0)[1]) - FIRST_LINE, -TRACK_PITCH)
-        for net, y in channel.y.items():
-            spine.track(cell, net, x_left - 0.5, y)
         for column, letter in enumerate(text):
             bottom, top = NETS[letter]
             xc, yc = centre(row, column)
+            slots = []
+            for side in tab_sides(letter, row, column, middle_row, middle_column):
+                gap = row if side < 0 else row - 1
+                assert 0 <= gap < rows - 1, (row, column)
+                used.setdefault(gap, set()).add(bottom)
+                slots.append((side, slot_y(gap, bottom)))
             line_x = None
             if top != "VSS":
                 line_x = gap_x(column) if gap_net[column] == top else gap_x(column + 1)
-            unit(cell, xc, yc, channel.y[bottom], line_x)
+            unit(cell, xc, yc, slots, line_x)
+    for gap, nets in used.items():
+        for net in nets:
+            track(net, slot_y(gap, net))
 
     # top-plate lines and collectors
-    y_top = centre(0, 0)[1] + UNIT / 2 + MARGIN + 1.0
-    y_bottom = plate_bottom(centre(rows - 1, 0)[1]) - FIRST_LINE - 1.5
+    y_top = plate_top(centre(0, 0)[1]) + BAR_GAP
+    y_bottom = plate_bottom(centre(rows - 1, 0)[1]) - BAR_GAP
     y_high, y_low = centre(1, 0)[1], centre(rows - 2, 0)[1]
     for gap, net in gap_net.items():
         x = gap_x(gap)
@@ -1031,14 +1213,29 @@ def cap_array(pattern=PATTERN, name="cap_array"):
     label(cell, MET4, "XP", gap_x(columns // 2), y_top + BAR_H / 2)
     label(cell, MET4, "XN", gap_x(columns // 2), y_bottom - BAR_H / 2)
 
-    # substrate tap strip below the array, tied to VSS
-    (_, y_lowest), _ = cell.bounding_box()
-    rail_y = tap_strip(cell, x_left, x_right, y_lowest - 3.0, PSDM)
-    for xc in contacts(x_left, x_right, 0.15, 2.0):
-        square(cell, VIA1, xc, rail_y, 0.15)
-    spine.track(cell, "VSS", x_left - 0.3, rail_y)
+    # substrate tap strips below and above the array, tied to VSS
+    for tap_y, x_from in ((y_bottom - BAR_H - TAP_GAP - TAP_H, x_left - 0.3), (y_top + BAR_H + TAP_GAP, x_right + 0.3)):
+        rail_y = tap_strip(cell, x_left, x_right, tap_y, PSDM)
+        for xc in contacts(x_left, x_right, 0.15, 2.0):
+            square(cell, VIA1, xc, rail_y, 0.15)
+        side = "right" if x_from < x_right else "left"
+        end = column_x[(side, "VSS")] + (0.2 if side == "right" else -0.2)
+        rect(cell, MET2, x_from, rail_y - TRACK_W / 2, end, rail_y + TRACK_W / 2)
+        via2(cell, column_x[(side, "VSS")], rail_y)
+        column_ys[(side, "VSS")].append(rail_y)
 
-    spine.draw(cell, ports=BOTTOM_ORDER)
+    # spine columns
+    columns_used = {key: ys for key, ys in column_ys.items() if ys}
+    for (side, net), ys in columns_used.items():
+        x = column_x[(side, net)]
+        rect(cell, MET3, x - SPINE_W / 2, min(ys) - 0.4, x + SPINE_W / 2, max(ys) + 0.4)
+
+    # A wrong net in NETS or a change of routing shows here. It is a warning,
+    # so that LVS still judges such a drawing.
+    for layer in asymmetric_layers(cell, *centre(middle_row, middle_column)):
+        print(f"warning: {name} is not point-symmetric on layer {layer[0]}/{layer[1]}", file=sys.stderr)
+    for (side, net), ys in columns_used.items():
+        label(cell, MET3, net, column_x[(side, net)], (min(ys) + max(ys)) / 2)
 
     # lower-left corner to the origin
     (x0, y0), _ = cell.bounding_box()

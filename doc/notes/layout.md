@@ -12,18 +12,26 @@ where via2 joins it, so each connection is a strap, a track and a via. The
 resistors are straight res_high_po segments of one length, joined head to head
 in met1, and each schematic names the same series chain. The capacitor array
 is a 15 x 15 common-centroid grid of 0.5 pF units inside a ring of dummy
-units, with the top plates on met4 and the bottom plates on met3 and met2.
+units, with the top plates on met4 and the bottom plates on met3 and met2. Its
+P bottom plates leave to a spine on the right and the N ones to a spine on the
+left, so that the array turned half a turn is its own image with the twins
+swapped (Symmetry of the core halves, section 1).
+
+The input pair is ten single fingers a side in ABBA order, with its gate
+tracks crossed so that XP and XN see the same neighbours. The folding and trim
+sinks with their references fill two rows, each common-centroid on its own
+(Symmetry of the core halves, section 2).
 
 The cells as drawn are listed below, from `signoff run
 signoff/maplead_core.toml`.
 
 | cell | size | area | LVS devices |
 | --- | --- | --- | --- |
-| ota | 566.0 um x 255.6 um | 144,653 um2 | 61 |
+| ota | 341.0 um x 296.9 um | 101,250 um2 | 61 |
 | cmfb | 140.6 um x 99.4 um | 13,976 um2 | 9 |
 | bias | 160.1 um x 119.0 um | 19,054 um2 | 53 |
-| cap_array | 308.0 um x 354.3 um | 109,098 um2 | 222 |
-| core | | 286,781 um2 | |
+| cap_array | 309.7 um x 356.4 um | 110,350 um2 | 222 |
+| core | | 244,630 um2 | |
 
 ## 2. Latch-up reach of a single tap strip
 
@@ -31,16 +39,17 @@ Magic's full rules (LU.2, LU.3) flag diffusion more than 15 um from a tap
 contact, which the KLayout deck does not check. Rows of fingers taller than
 about 12 um failed with one tap strip below: 74 markers in ota (W 20, 33 and
 50) and 38 in cmfb. Rows now take tap columns where the finger list holds a
-tie, between every finger of the W 33 sink row and at the ends of the W 50
-rows, and the input pair and the cmfb tails get a second tap strip above their
-channel.
+tie, between every finger of the two W 33 sink rows and at the ends of the
+W 50 rows, and the input pair and the cmfb tails get a second tap strip above
+their channel.
 
 ## 3. Coupling of the folding nodes
 
 With the channel tracks sorted by name, foldp and foldn ran side by side for
 540 um and coupled by 65 fF. The tracks now follow the spine's column order,
 in which the two halves' nets stand on either side of the rails, so a VSS or
-tail track separates them and the extracted coupling is about 1 fF.
+tail track separates them and the extracted coupling is below 2 fF (1.76 fF
+with the sinks in two rows).
 
 ## 4. PNP array pitch
 
@@ -74,8 +83,8 @@ finger that carries bias current has at least 0.1 uA.
 ## 7. Substrate tap of the capacitor array
 
 cap_array first had no substrate tap, so Magic reported its substrate as an
-untied node, which signoff ties to ground. A tap strip on VSS now runs under
-the array.
+untied node, which signoff ties to ground. Tap strips on VSS now run below and
+above the array.
 
 ## 8. Capacitor centroids
 
@@ -88,10 +97,10 @@ The script asserts the mirror twins and the centroids each time it runs.
 
 ## 9. Open items
 
-The OTA's sink row holds 24 single L 20 fingers with a tap column between
-each, so it is 541 um long and sets the cell's width, with most of the box
-empty beside the narrower rows. The row is kept as one interleaved row, so
-that the trim reference XDC, the trim sinks and the folding sinks share one
-line of any gradient. Folding it into two mirrored rows of twelve was drawn
-once, DRC and LVS clean, and cut the ota to 318.5 um x 297.5 um (94,760 um2),
-which is the first step if area matters.
+The ota's other twins (OUTP and OUTN, foldp and foldn, degp and degn, srcp and
+srcn) still differ by up to 13 fF to VSS, because each channel orders its
+tracks as the spine does. They move little with the input common mode, and
+the nominal CMRR is 128 dB or better with them. The PMOS source and cascode
+units and the NMOS cascodes (three a side) are mirrored about their rows'
+centres but not common-centroid. A split like the sinks' is the next step if
+their gradients matter.
