@@ -36,8 +36,8 @@ vrap rap 0 0.7 ac 1
 vrbp rbp 0 0.7
 vran ran 0 0.7 ac 1
 vrbn rbn 0 0.7
-xrpp rap rbp vdd 0 pseudo_resistor
-xrpn ran rbn vdd 0 pseudo_resistor
+xrpp rap rbp vdd 0 0 vdd vdd 0 pseudo_resistor
+xrpn ran rbn vdd 0 0 vdd vdd 0 pseudo_resistor
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ clp      outp 0  10p
 cln      outn 0  10p
 
 * restore release held in restore, as under reset at power-up
-xrel     vdd  restore_gate  vcm  ibp_rel  vdd  0  restore_ramp
+xrel     vdd  0  restore_gate  nbias_rel  vcm  ibp_rel  vdd  0  restore_ramp
 
 * VCM load, test bus path
 rbus     vcm  bus  10k

@@ -29,11 +29,11 @@ xcap  AP AN BP BN XP XN OUTP OUTN VSS cap_array
 * amplifier
 xota  XP XN OTAP OTAN CMC IBP_OTA IBN_OTA VDD VSS ota
 xcmfb OUTP OUTN VCM CMC IBP_CMFB VDD VSS cmfb
-xprp  XP OUTN RESTORE_GATE VSS pseudo_resistor
-xprn  XN OUTP RESTORE_GATE VSS pseudo_resistor
+xprp  XP OUTN RESTORE_GATE REL_NBIAS RESTORE RESTORE_B VDD VSS pseudo_resistor
+xprn  XN OUTP RESTORE_GATE REL_NBIAS RESTORE RESTORE_B VDD VSS pseudo_resistor
 
 * restore switch release
-xrel  RESTORE RESTORE_GATE VCM IBP_REL VDD VSS restore_ramp
+xrel  RESTORE RESTORE_B RESTORE_GATE REL_NBIAS VCM IBP_REL VDD VSS restore_ramp
 
 * bias and test
 xbias VCM IBP_OTA IBN_OTA IBP_CMFB IBP_REL VDD VSS bias

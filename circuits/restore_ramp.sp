@@ -2,7 +2,12 @@
 * restore_ramp.sp : two-step soft release of the restore switches
 * ------------------------------------------------------------------------------
 
-.subckt restore_ramp RESTORE GATE VCM IREF VDD VSS
+* GATE sets how far past the edge of conduction the restore switches are,
+* measured from VCM. A replica of the gate followers of pseudo_resistor, with
+* its gate on VCM and its source on GATE, turns that into the follower current
+* on NBIAS, so each switch gate sits the same distance from its own n-well.
+
+.subckt restore_ramp RESTORE RESTORE_B GATE NBIAS VCM IREF VDD VSS
 
 * ------------------------------------------------------------------------------
 * Current reference from IREF
@@ -15,26 +20,22 @@ xpnref nref   IREF  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=
 xnref  nref   nref  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ramp source
-* Seven W 1 L 20 devices in series give 80 pA at tt, so GATE rises at 4 V/s
-* on 20 pF. Narrow lvt devices carry far more current a square than the wide
-* reference, so the ratio was set by simulation, not by W/L.
+* Three W 1 L 20 devices in series give about 0.2 nA at tt, so GATE rises at
+* some 10 V/s on 20 pF. Narrow lvt devices carry far more current a square than
+* the wide reference, so the ratio was set by simulation, not by W/L.
 xpr1   ramp1  IREF  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xpr2   ramp2  IREF  ramp1  VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xpr3   ramp3  IREF  ramp2  VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xpr4   ramp4  IREF  ramp3  VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xpr5   ramp5  IREF  ramp4  VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xpr6   ramp6  IREF  ramp5  VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xpr7   GATE   IREF  ramp6  VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xpr3   GATE   IREF  ramp2  VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=20 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Edge of conduction
 * ------------------------------------------------------------------------------
 
-* Two copies of one restore switch, with source and n-well on VCM, hold edge
-* high while they carry more than the 90 pA sink. The step stops about there,
-* and the comparator delay carries GATE some way past it (far at ff 70 C).
-xrepa  edge   GATE  VCM    VCM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as a restore switch
-xrepb  edge   GATE  VCM    VCM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A quarter of a restore switch, with source and n-well on VCM, holds edge
+* high while it carries more than the 90 pA sink. The step therefore stops
+* where each switch still carries some four times that, and the ramp takes
+* the switches off from there.
+xrep   edge   GATE  VCM    VCM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnedge edge   nref  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 90 pA, L 20 fails the ss 0 C operating point
 xncomp trip   edge  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small gate on the slow edge node
 
@@ -42,6 +43,18 @@ xncomp trip   edge  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1  nf=1 ad=
 * A regular-threshold device keeps the off-state leakage into GATE far below
 * the ramp current at ff 70 C.
 xpstep GATE   trip  fast   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Follower current
+* ------------------------------------------------------------------------------
+
+* The replica draws its current from RESTORE_B, so the mirror is dead during
+* restore. Its current also charges GATE. That adds most to the ramp at ss 0 C,
+* where the followers need the most current, and helps the release there.
+xnrep  fmir   VCM   GATE   GATE sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1  nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58   $ same as a gate follower, own p-well
+xpmd   fmir   fmir  RESTORE_B VDD sky130_fd_pr__pfet_01v8     w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ regular Vt, no leakage floor at 70 C
+xpmc   NBIAS  fmir  RESTORE_B VDD sky130_fd_pr__pfet_01v8     w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnmd   NBIAS  NBIAS VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ same as the follower sinks
 
 * ------------------------------------------------------------------------------
 * GATE reset and ramp capacitor
@@ -55,5 +68,6 @@ cwgate GATE   VSS   20f
 cwiref IREF   VSS   5f
 cwedge edge   VSS   2f
 cwtrip trip   VSS   2f
+cwnb   NBIAS  VSS   10f
 
 .ends restore_ramp

@@ -46,3 +46,42 @@ lower corner is 0.652 Hz at the default gmin and 0.572 Hz at gmin 1e-15. At
 27 C and 0 C the gmin 1e-15 operating point failed gmin stepping, so no figure
 was taken there. Bench leak is judged at ff_hot only, because at ss_cold its
 operating point also needs the transient start.
+
+## 4. Drain junctions for a doubled well
+
+A drawn well will be larger than the layout-rule minimum of 36 um2 and 26 um,
+so the drain junctions are now sized for twice that well (72 um2 and 52 um).
+Bench leak also no longer holds B at the PTAT estimate of VCM. It solves the
+operating point of the whole front end in normal mode in the same run and
+holds B at the output common mode found there, 0.853 V at 1.98 V and 0.823 V
+at 1.62 V (ff, 70 C). The row is judged at both supplies.
+
+With the W 8 drains and the doubled well the shift is 199 mV. The sweep below
+was run on the chain alone at ff 70 C with B at 0.853 V and gmin 1e-15, with
+the conductance taken from a small-signal run on the chain without its well
+diodes.
+
+| drains (W, both devices of a pair) | shift | chain conductance |
+| --- | --- | --- |
+| 8 | 199.0 mV | 1.80 pS |
+| 16 | 91.6 mV | 3.45 pS |
+| 18 | 81.5 mV | 3.86 pS |
+| 20 | 73.6 mV | 4.27 pS |
+| 24 on the summing-node side, 8 on the output side | 108.9 mV | 2.66 pS |
+
+Both drains of a pair carry the leakage, one forward and one reverse biased,
+so widening one side only buys less shift for each pS. The chain uses W 18
+for every pair device (each drain 5.22 um2 and 36.58 um). Bench leak reads
+81.54 mV at 1.98 V and 81.51 mV at 1.62 V (`signoff sim signoff/maplead.toml
+leak --corner ff_hot --at vdd=1.98,1.62`, schematic of pseudo_resistor with
+the extracted core). The higher conductance raises the lower corner at 70 C to 1.29 Hz (tt),
+1.15 Hz (ss) and 1.47 Hz (ff), and the pseudo-resistor noise at ff_hot to
+1.43 uVrms of a total of 2.89 uVrms (`signoff sim signoff/maplead.toml ac
+--corner C --at temp=0,70` and `signoff sim signoff/maplead.toml noise
+--corner ff_hot`, schematic of pseudo_resistor with the extracted core). All
+three stay within their rows.
+
+When pseudo_resistor is drawn, each well must fit within 72 um2 and 52 um
+around these junctions. A pair drawn as one diffusion strip 18 um wide and
+about 2.2 um long, with its restore switch alongside, one n-tap and 0.18 um of
+well enclosure, comes to about 59 um2 and 43 um.

@@ -178,3 +178,99 @@ ff 70 C, so the follower current would have to come from a replica at VCM
 rather than from a fixed reference. That circuit is the next step, and until
 it exists rows restore_full_gain and restore_early_thd stay unmet after three
 recorded attempts.
+
+## 7. Fourth attempt: switch gates that follow their wells
+
+Each restore switch gate now follows its own pair's n-well, so the swing on
+the well no longer moves the switch's source-gate voltage. The gate drive of
+each pair in pseudo_resistor holds the components below.
+
+| device | function |
+| --- | --- |
+| nfet_01v8_lvt W 1.5 L 1, own p-well on its source | follower from the n-well to the node F |
+| nfet_01v8_lvt W 1.5 L 1, own p-well on its source | follower from GATE to F, so that F never falls below GATE |
+| nfet_01v8 W 1 L 2, gate NBIAS | follower current, a copy of the replica's |
+| nfet_01v8_lvt W 0.42 L 0.5, gate RESTORE_B | pass from F to the switch gate, open during restore |
+| nfet_01v8 W 0.42 L 1, gate RESTORE | switch gate to VSS during restore |
+
+restore_ramp keeps its step and ramp on GATE and adds a replica follower with
+its gate on VCM and its source on GATE. Its current is mirrored onto NBIAS, so
+every switch gate sits as far from its well as GATE sits from VCM. The mirror
+and the replica take their current from RESTORE_B and are dead during restore.
+The restore switch became W 0.42 L 2 (1.9 MOhm on at ss 0 C), which lowers the
+follower current that a given switch conductance needs. The step now stops
+where a quarter of a switch carries 90 pA, and three W 1 L 20 ramp devices
+instead of seven raise the ramp to about 8 V/s at tt.
+
+The variants tried are listed below. Each figure comes from case 3 of bench
+restore alone, run to 0.25 s on the schematic of pseudo_resistor and
+restore_ramp with the extracted core (a copy of the bench without cases 1 and
+2), and gives the gain 20 ms after FR, the THD from 20 ms to 40 ms after FR
+and the THD of the two periods ending 0.2 s after release.
+
+| variant | ss_cold | tt | ff_hot |
+| --- | --- | --- | --- |
+| attempt 2 (section 6, N = 2) | 38.07 dB, -19.9 dB, -81.1 dB | 39.97 dB, -26.2 dB, -84.6 dB | 39.98 dB, -53.9 dB, -81.1 dB |
+| A: followers W 10, step and ramp of attempt 2 | 39.90 dB, -54.9 dB, -64.0 dB | 39.54 dB, -28.7 dB, -71.2 dB | 39.84 dB, -40.1 dB, -51.9 dB |
+| B: A with the earlier step, 8 V/s, replica current taken back out of GATE | 39.98 dB, -44.9 dB, -67.9 dB | 39.72 dB, -33.1 dB, -70.6 dB | 39.88 dB, -44.6 dB, -52.0 dB |
+| C: B with the follower bodies on VSS | 40.21 dB, -27.0 dB, -81.3 dB | not run | 40.32 dB, -26.3 dB, -78.9 dB |
+| D: B with followers W 1.5 | 40.00 dB, -39.3 dB, -81.3 dB | 39.93 dB, -44.9 dB, -84.2 dB | 39.99 dB, -63.1 dB, -81.3 dB |
+| E: D with the replica current left on GATE (in place) | 39.88 dB, -51.3 dB, -71.7 dB | 39.93 dB, -45.8 dB, -83.9 dB | 39.99 dB, -63.1 dB, -81.3 dB |
+| F: E with replica and mirror diode four times wider | 39.84 dB, -43.5 dB, -65.3 dB | 39.83 dB, -38.9 dB, -76.4 dB | not run |
+
+Variant E is in place. The whole bench restore reads the figures below
+(`signoff sim signoff/maplead.toml restore --corner C`, schematic of
+pseudo_resistor and restore_ramp with the extracted core).
+
+| row | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| restore_gain | 39.96 dB | 39.90 dB | 39.93 dB |
+| restore_full_gain | 39.93 dB | 39.88 dB | 39.99 dB |
+| restore_early_thd | -45.8 dB | -51.3 dB | -63.1 dB |
+| restore_settled_thd | -83.9 dB | -71.7 dB | -81.3 dB |
+| restore_release_thd | -84.4 dB | -71.1 dB | -81.3 dB |
+
+Row restore_full_gain is met at every corner. Row restore_early_thd is met at
+ff_hot only, so it stays open after four recorded attempts. The two corners
+miss for different reasons.
+
+- At tt the follower current has fallen to its floor of a few pA by 20 ms
+  after FR (NBIAS at 0.146 V, set by junction leakage and gmin on the mirror).
+  The follower then no longer lifts the gate of the output-side switch with
+  its well, and at the well's peaks the gate sits 0.07 V below it while GATE
+  is already 0.06 V above VCM. The switch conducts at the signal peaks, as in
+  attempt 2, only less. The offset left 20 ms after FR is 20 mV.
+- At ss_cold the replica current that charges GATE takes the switches off
+  faster, and 0.15 V of differential offset is kept at release. It is still
+  0.15 V after 40 ms, and it costs both the early and the settled THD.
+
+A follower current well above the floor at tt needs wider followers or a
+wider replica. Wider followers (variant A) move the wells, and a wider replica
+(variant F) stores more offset at ss_cold. No variant meets the early THD at
+more than one corner.
+
+## 8. Design failures of the fourth attempt
+
+A follower current mirror of lvt PMOS devices never let the switches open at
+ff 70 C. The off-state leakage of the mirror's output device fed tens of pA
+into the sink diode, so each switch gate stayed within 0.05 V of its well and
+the gain 20 ms after FR was 16.1 dB. The mirror now uses regular-threshold
+devices.
+
+An NMOS follower can only pull its gate node up. Where the follower current
+falls below the junction leakage on the node (pA in ngspice, whose gmin adds
+1 pS across every junction), the switch gate stops about 0.07 V above the
+well, and at ff 70 C an lvt switch still conducts there. The second follower
+from GATE keeps the gate at or above GATE in that case.
+
+Followers of W 10 in their own p-wells moved each n-well by up to 0.7 V at
+release (ff 70 C), through their gate-to-body capacitance, because the well
+is a floating node. The switches then sat reverse-biased against their own
+wells and the output kept 0.2 V of offset, so row restore_settled_thd read
+-52 dB at ff_hot. Followers of W 1.5 avoid it. Followers with their bodies on
+VSS avoid it too, but the body effect gives back most of the signal
+dependence (variant C).
+
+Each follower sits in a p-well of its own on deep n-well. The p-well to deep
+n-well junction is not in the netlist. Its leakage flows into F and adds to
+the follower's floor at 70 C, so the drawn cell must be extracted with it.
