@@ -154,9 +154,13 @@ def run(folder, temperature):
 
     # OTA open loop, pseudo-resistor
     text = ngspice("ota.sp", folder, "ota.log", [("feedback", f"{feedback:.6g}")])
-    ota = figures(text, ["gain_re", "gain_im", "c_ota", "f_unity_hz", "g_pseudo_p", "g_pseudo_n"], "ota.sp")
+    ota = figures(text, ["gain_re", "gain_im", "c_ota", "f_unity_hz", "g_pseudo_p", "g_pseudo_n",
+                         "g_double_p", "g_double_n"], "ota.sp")
     open_loop = complex(ota["gain_re"], ota["gain_im"])
     conductance = (ota["g_pseudo_p"] + ota["g_pseudo_n"]) / 2
+    share = fit.gmin_share(conductance, (ota["g_double_p"] + ota["g_double_n"]) / 2)
+    say("g_pseudo_ps", conductance * 1e12, ".4g")
+    say("gmin_share", share, ".3f")
     say("ota_gain_db", 20 * math.log10(abs(open_loop)), ".4f")
     say("c_ota_pf", ota["c_ota"] * 1e12, ".4g")
     say("f_unity_hz", ota["f_unity_hz"], ".5g")

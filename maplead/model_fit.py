@@ -84,6 +84,17 @@ def high_pole(row, c_ota, f_unity):
     return feedback_factor(row, c_ota) * _positive(f_unity, "unity-gain frequency")
 
 
+def gmin_share(conductance, doubled):
+    """Share of a conductance that the simulator's gmin adds, from the same
+    conductance at twice gmin, taken as linear in gmin. Above one half, f_low
+    and the pseudo-resistor noise are bounds set by the simulator."""
+    conductance = _positive(conductance, "pseudo-resistor conductance")
+    doubled = _positive(doubled, "pseudo-resistor conductance at twice gmin")
+    if doubled < conductance * (1 - 1e-6):
+        raise ValueError("the conductance fell when gmin was doubled")
+    return min(1.0, max(0.0, (doubled - conductance) / conductance))
+
+
 def low_pole(conductance, c_feedback):
     """Lower pole in Hz of the pseudo-resistor's conductance across Cf."""
     return _positive(conductance, "pseudo-resistor conductance") / (

@@ -205,3 +205,22 @@ def test_compiled_model_noise_and_gain(tmp_path):
     expected = np.sqrt(1e-15 + 4e-14 / frequency + 2 * 4 * 1.380649e-23 * kelvin * 10e3
                        + fit.pseudo_noise(1e-12, 27.0, 50e-12, frequency) ** 2)
     assert density == pytest.approx(expected, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Share of gmin in the pseudo-resistor conductance
+# ------------------------------------------------------------------------------
+
+def test_gmin_share_of_known_parts():
+    # 1 pS of device and 3 pS of gmin, then 6 pS at twice gmin
+    assert fit.gmin_share(4e-12, 7e-12) == pytest.approx(0.75)
+    assert fit.gmin_share(4e-12, 4e-12) == 0.0
+
+
+def test_gmin_share_refuses_a_falling_or_missing_conductance():
+    with pytest.raises(ValueError):
+        fit.gmin_share(7e-12, 4e-12)
+    with pytest.raises(ValueError):
+        fit.gmin_share(-1e-12, 4e-12)
+    with pytest.raises(ValueError):
+        fit.gmin_share(float("nan"), 4e-12)

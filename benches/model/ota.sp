@@ -45,8 +45,8 @@ vrap rap 0 0.7 ac 1
 vrbp rbp 0 0.7
 vran ran 0 0.7 ac 1
 vrbn rbn 0 0.7
-xrpp rap rbp vdd 0 pseudo_resistor
-xrpn ran rbn vdd 0 pseudo_resistor
+xrpp rap rbp vdd 0 0 vdd vdd 0 pseudo_resistor
+xrpn ran rbn vdd 0 0 vdd vdd 0 pseudo_resistor
 
 .control
 set num_threads=1
@@ -97,5 +97,18 @@ let gain_mag = ac4.gain_mag
 set wr_singlescale
 set wr_vecnames
 wrdata ota_noise.txt onoise gain_mag
+
+* Below about 50 C ngspice's gmin across the junctions carries most of the
+* replica conductance. The same run at twice gmin gives the part that gmin
+* adds. It runs last, so that the plots above keep their names.
+option gmin=2e-12
+alter vrap acmag = 1
+alter vran acmag = 1
+alter vip acmag = 0
+alter vin acmag = 0
+ac lin 1 1 1
+let g_double_p = real(-i(vrap))
+let g_double_n = real(-i(vran))
+print g_double_p g_double_n
 .endc
 .end
