@@ -20,7 +20,8 @@ gate. The capacitors feed the summing nodes XP and XN of a folded-cascode OTA
 with a large pfet_01v8_lvt input pair, and 0.5 pF feedback capacitors set the
 gain of 100. Pseudo-resistors of four back-to-back pfet_01v8 pairs across the
 feedback capacitors set the lower corner, and lvt restore switches across each
-pair bypass them on command. A differential-difference pair holds the output
+pair bypass them on command. After release each switch gate follows its own
+pair's n-well through a small follower. A differential-difference pair holds the output
 common mode at VCM. A PTAT current from a 1:8 pnp_05v5 pair biases every
 block and sets VCM through a res_high_po string. In production test the
 electrodes are disconnected and a tone enters through 5 pF injection
@@ -123,243 +124,32 @@ Every figure is given at the three corners below. Rows marked "at 0 C and
 3.2 Figures
 -----------
 
-The table below gives every row of the specification and of the project with
-its limit, its worst figure over the corners and conditions, and where that
-worst figure fell. The figures come from one CI run (`.ci/run` in a fresh
-clone of commit 381b872, 2026-12-25, 402 s). In the column "Source",
-"extracted core" means ota, cmfb, bias and cap_array simulated from their
-extracted layouts and every other cell from its schematic, "model" the
-behavioural model with parameters from those same block netlists, "RTL" the
-SystemVerilog in Icarus, and "routed" the stock OpenROAD flow's layout of the
-test control. Rows from function_tt to flow_slack_fast are the
-specification's, and the rest are the project's own.
+The tables below give every row of the specification and of the project with
+its limit and its figure at each corner, the worst over the conditions that
+the row names there (0 C and 70 C for lower_corner, 1.62 V at 0 C and 70 C for
+dc_margin, 1.98 V and 1.62 V for well_leak_shift, the worst of 30 mismatch
+seeds for cmrr). tt gives the typical figure and the two other corners the
+extremes. A row that the specification names at one corner has an empty cell
+at the others. The figures come from one CI run, named in the first line of
+the tables, and are written by doc/figures.py (`make figures`) from that
+run's report. In the column "Source", "extracted core" means ota, cmfb, bias
+and cap_array simulated from their extracted layouts and every other cell from
+its schematic, "model" the behavioural model with parameters from those same
+block netlists, "RTL" the SystemVerilog in Icarus, and "routed" the stock
+OpenROAD flow's layout of the test control, whose flow runs its own slow and
+fast corners once. Rows from function_tt to flow_slack_fast are the
+specification's, and the rest are the project's own. The second table holds
+the rows of the drawn core's own configuration.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 14 18 16 12
-
-   * - Row
-     - Limit
-     - Worst
-     - Corner
-     - Source
-     - Status
-   * - function_tt
-     - 39.0 dB to 40.5 dB
-     - 39.96 dB
-     - tt
-     - extracted core
-     - met
-   * - function
-     - 39.0 dB to 40.5 dB
-     - 39.96 dB
-     - ff_hot
-     - extracted core
-     - met
-   * - upper_corner
-     - at least 1000 Hz
-     - 5622 Hz
-     - ss_cold
-     - extracted core
-     - met
-   * - gain
-     - 39.0 dB to 40.5 dB
-     - 39.97 dB
-     - ff_hot
-     - extracted core
-     - met
-   * - noise
-     - at most 5 uVrms
-     - 2.708 uVrms
-     - ff_hot
-     - extracted core
-     - met
-   * - thd
-     - at most -60 dB
-     - -80.72 dB
-     - ss_cold
-     - extracted core
-     - met
-   * - cmrr
-     - at least 60 dB
-     - 81.75 dB
-     - tt, seed 27 of 30
-     - extracted core
-     - met
-   * - lower_corner
-     - at most 2 Hz
-     - 0.741 Hz
-     - ff_hot, 70 C
-     - extracted core
-     - met
-   * - testmode
-     - -20.3 dB to -19.7 dB
-     - -20.03 dB
-     - ss_cold
-     - extracted core
-     - met
-   * - supply_current
-     - at most 20 uA
-     - 17.25 uA
-     - tt
-     - extracted core
-     - met
-   * - dynamic_range
-     - at least 66 dB
-     - 69.14 dB
-     - ss_cold
-     - model
-     - stretch, met
-   * - noise_stretch
-     - at most 3 uVrms
-     - 2.708 uVrms
-     - ff_hot
-     - extracted core
-     - stretch, met
-   * - stability_dm
-     - at least 60 deg
-     - 90.82 deg
-     - ff_hot
-     - extracted core
-     - met
-   * - stability_cm
-     - at least 50 deg
-     - 66.14 deg
-     - ss_cold
-     - extracted core
-     - met
-   * - startup
-     - at most 200 us
-     - 75.15 us
-     - ff_hot
-     - extracted core
-     - met
-   * - model_gain
-     - at most 0.2 dB
-     - 0.019 dB
-     - ff_hot
-     - model against extracted core
-     - met
-   * - logic_bench
-     - 0 failures
-     - 0
-     - one run
-     - RTL
-     - met
-   * - logic_reset
-     - 0 unknowns
-     - 0
-     - one run
-     - RTL
-     - met
-   * - flow_violations
-     - 0
-     - 0
-     - slow and fast
-     - routed
-     - met
-   * - flow_slack_slow
-     - at least 0 ns
-     - 8.986 ns
-     - ss, 100 C, 1.60 V
-     - routed
-     - met
-   * - flow_slack_fast
-     - at least 0 ns
-     - 8.350 ns
-     - ff, -40 C, 1.95 V
-     - routed
-     - met
-   * - dc_margin
-     - at least 50 mV
-     - 88.9 mV
-     - ff_hot, 0 C, 1.62 V
-     - extracted core
-     - met
-   * - restore_gain
-     - 39.0 dB to 40.5 dB
-     - 39.92 dB
-     - tt
-     - extracted core
-     - met
-   * - restore_full_gain
-     - 39.0 dB to 40.5 dB
-     - 38.08 dB
-     - ss_cold
-     - extracted core
-     - unmet (section 5)
-   * - restore_early_thd
-     - at most -60 dB
-     - -19.89 dB
-     - ss_cold
-     - extracted core
-     - unmet (section 5)
-   * - restore_settled_thd
-     - at most -60 dB
-     - -81.14 dB
-     - ff_hot
-     - extracted core
-     - met
-   * - restore_release_thd
-     - at most -60 dB
-     - -81.21 dB
-     - ss_cold
-     - extracted core
-     - met
-   * - well_leak_shift
-     - at most 100 mV
-     - 87.9 mV
-     - ff_hot
-     - extracted core
-     - met
-   * - startup_current
-     - at most 50 nA
-     - 13.76 nA
-     - ff_hot
-     - extracted core
-     - met
-   * - bias_started
-     - 0.55 V to 0.9 V
-     - 0.852 V
-     - ff_hot
-     - extracted core
-     - met
-   * - cmfb_started
-     - 0.55 V to 0.9 V
-     - 0.853 V
-     - ff_hot
-     - extracted core
-     - met
-   * - electrode_switch
-     - at most 2000 Ohm
-     - 1441 Ohm
-     - ss_cold
-     - extracted core
-     - met
-   * - dda_sense
-     - at least 0.33
-     - 0.273
-     - ss_cold
-     - extracted core
-     - stretch, unmet
-   * - tester_gain
-     - -20.3 dB to -19.7 dB
-     - -20.03 dB
-     - ss_cold
-     - extracted core
-     - met
-   * - tester_thd
-     - at most -60 dB
-     - -77.28 dB
-     - ss_cold
-     - extracted core
-     - met
+.. include:: datasheet_figures.rst
 
 The specification names the schematic for CMRR. CI runs its 30 seeds with
-the core extracted, which is the stricter case. `make mismatch` ran 300 seeds
-at tt on the schematic, outside CI (worst 84.1 dB, mean 99.1 dB, sigma
-9.3 dB), and the DC output offset with the core extracted had a sigma of
-0.97 mV. The noise is from .noise, to which the noise code adds the thermal
+the core extracted, which is the stricter case. The row cmrr_nominal runs the
+same deck without a mismatch sample, so that it reads only the difference
+between the drawn halves. `make mismatch` ran 300 seeds at tt on the
+schematic, outside CI, before the core was drawn as mirror halves and the bias
+trimmed (worst 84.1 dB, mean 99.1 dB, sigma 9.3 dB), and the DC output offset
+with the core extracted had a sigma of 0.97 mV. It was not run again. The noise is from .noise, to which the noise code adds the thermal
 noise 4kTG of the pseudo-resistors, because ngspice's BSIM4 junctions are
 silent in .noise. The core configuration holds the noise, both phase margins
 and the start-up once more on the extracted core alone, with the same figures.
@@ -369,18 +159,29 @@ and the start-up once more on the extracted core alone, with the same figures.
 
 The gain against frequency at the three corners is shown below, each corner at
 its own supply and temperature. It was made by `make plots` on 2026-12-25
-(doc/gain.py) from the ac testbench with the core extracted. The gain at
-100 Hz is 39.93 dB at tt, 39.92 dB at ss_cold and 39.97 dB at ff_hot, and
-the -3 dB corners are 0.084 Hz and 6705 Hz at tt, 0.070 Hz and 5622 Hz at
-ss_cold, and 0.741 Hz and 7912 Hz at ff_hot.
+(doc/gain.py) from the ac testbench with the core extracted, on the netlists of
+the CI run of section 3.2. The gain at 100 Hz is 39.93 dB at tt, 39.92 dB at
+ss_cold and 40.01 dB at ff_hot, and the -3 dB corners are 0.089 Hz and
+6741 Hz at tt, 0.069 Hz and 5670 Hz at ss_cold, and 1.471 Hz and 7863 Hz at
+ff_hot.
+
+Below about 50 C the lower corner is a bound set by the simulator, not a
+typical figure. There the pseudo-resistors' own conductance falls under the
+gmin of 1e-12 S that ngspice puts across every junction, and eight junction
+positions of 0.5 TOhm with Cf give 0.080 Hz, close to what the ac bench reads
+at tt and ss_cold and at 0 C at every corner. The operating point fails at a
+lower gmin, so no simulation gives the device's own figure there, which lies
+lower still. At 70 C gmin carries about 12% of the conductance. A summing
+node that has lost its level would take hours to return at 0 C, so recovery
+from saturation needs FR at every temperature (section 5).
 
 .. image:: gain.png
 
 The input-referred noise density is shown below, from the same `make plots`
 run (doc/noise.py). It is the total that the noise rows integrate, the
 simulated device noise with the pseudo-resistors' 4kTG added. From 1 Hz to
-1 kHz it integrates to 2.513 uVrms at tt, 2.541 uVrms at ss_cold and
-2.708 uVrms at ff_hot.
+1 kHz it integrates to 2.513 uVrms at tt, 2.536 uVrms at ss_cold and
+2.890 uVrms at ff_hot.
 
 .. image:: noise.png
 
@@ -419,12 +220,11 @@ differential 100 Hz tone through 1 kOhm, and the bus loaded with 20 pF and
 
 In the CI run of section 3.2 the bus gain less the normal gain was -20.03 dB
 at ss_cold, -20.03 dB at tt and -20.02 dB at ff_hot (row tester_gain), and the
-THD at the bus was at most -77.28 dB (ss_cold, row tester_thd). The readings
-wait 150 ms after each release because the restore switches compress a full
-1 Vpp output swing until their gate ramp has passed it (section 5). THD at the
-bus first meets -60 dB about 130 ms after FR at ss_cold, 80 ms at tt and 40 ms
-at ff_hot. The .ac bench testmode gives the same difference, -20.03 dB at
-worst.
+THD at the bus was -84.79 dB at tt, -72.66 dB at ss_cold and -74.53 dB at
+ff_hot (row tester_thd). The readings wait 150 ms after each release because
+the restore switches can compress a full 1 Vpp output swing until they are
+fully open (section 5). The .ac bench testmode gives the same difference,
+-20.03 dB at worst.
 
 5. Fast restore
 ===============
@@ -432,22 +232,24 @@ worst.
 The pseudo-resistors reach several TOhm, so a step of the electrode common
 mode would take minutes to leave the summing nodes. FR closes a restore
 switch across each pseudo-resistor pair, and RST_N low does the same. FR must
-be asserted for at least 2 ms after power-up, after every change of TEST and
-after an electrode is connected. On release the switch gates step to the edge
-of conduction and then ramp at a few V/s, so that the input capacitors keep
-almost none of the electrode signal as offset. The switches are fully open
-about 0.6 s after FR falls.
+be asserted for at least 2 ms after power-up, after every change of TEST,
+after an electrode is connected, and after any overload that saturates the
+outputs, at every temperature (section 3.3). On release the switch gates step
+to the edge of conduction and then ramp at about 8 V/s (tt), so that the input
+capacitors keep almost none of the electrode signal as offset. During and
+after the ramp each switch gate follows its own pair's n-well through an lvt
+follower, whose current a replica at VCM sets, so that the switch conductance
+does not follow the signal on the well.
 
-With a small signal the gain is back within 20 ms of the release: 39.92 dB at
+With a small signal the gain is back within 20 ms of the release: 39.90 dB at
 worst with the electrodes at 0.3 V and 1.5 V DC and 300 mV of offset (row
-restore_gain). With a full 10 mVpp signal present at the release, the switches
-conduct at the signal peaks until the ramp passes the output swing. The gain
-20 ms after FR is then 38.08 dB at ss_cold, and the THD from 20 ms to 40 ms
-is -19.9 dB at ss_cold, -26.2 dB at tt and -53.9 dB at ff_hot. These two
-rows, restore_full_gain and restore_early_thd, are unmet after three recorded
-attempts and are listed as open. Two periods ending 0.2 s after the release
-read -81.1 dB or better at every corner (row restore_settled_thd). A full
-swing should therefore be measured at least 150 ms after FR falls.
+restore_gain). With a full 10 mVpp signal present at the release, the gain
+20 ms after FR is 39.88 dB at worst (row restore_full_gain). The THD from
+20 ms to 40 ms after FR is -46.2 dB at tt, -50.9 dB at ss_cold and -63.2 dB
+at ff_hot. That row, restore_early_thd, is unmet after four recorded attempts
+and is listed as open. Two periods ending 0.2 s after the release read
+-71.5 dB or better at every corner (row restore_settled_thd). A full swing
+should therefore be measured at least 150 ms after FR falls.
 
 6. Behavioural model
 ====================
@@ -473,36 +275,44 @@ model's where a bench measures them.
      - ss_cold
      - ff_hot
    * - gain at 100 Hz, model (circuit)
-     - 39.934 dB (39.934 dB)
-     - 39.915 dB (39.916 dB)
-     - 39.947 dB (39.966 dB)
+     - 39.935 dB (39.934 dB)
+     - 39.917 dB (39.917 dB)
+     - 39.946 dB (40.007 dB)
+   * - share of gmin in the pseudo-resistor conductance
+     - 0.81
+     - 0.92
+     - 0.06
    * - lower pole, model (circuit)
-     - 0.085 Hz (0.084 Hz)
-     - 0.071 Hz (0.070 Hz)
-     - 0.742 Hz (0.741 Hz)
+     - 0.095 Hz, bound (0.089 Hz, bound)
+     - 0.074 Hz, bound (0.069 Hz, bound)
+     - 1.483 Hz (1.471 Hz)
    * - upper pole, model (circuit)
-     - 6340 Hz (6705 Hz)
-     - 5160 Hz (5622 Hz)
-     - 7696 Hz (7912 Hz)
+     - 6371 Hz (6741 Hz)
+     - 5209 Hz (5670 Hz)
+     - 7714 Hz (7863 Hz)
    * - noise 1 Hz to 1 kHz, model (circuit)
-     - 2.509 uVrms (2.513 uVrms)
-     - 2.533 uVrms (2.541 uVrms)
-     - 2.707 uVrms (2.708 uVrms)
+     - 2.510 uVrms (2.513 uVrms)
+     - 2.529 uVrms (2.536 uVrms)
+     - 2.889 uVrms (2.890 uVrms)
    * - input for 1% THD
-     - 26.4 mVpp
+     - 27.2 mVpp
      - 20.5 mVpp
-     - 31.3 mVpp
+     - 28.3 mVpp
    * - dynamic range
-     - 71.4 dB
+     - 71.7 dB
      - 69.1 dB
-     - 72.2 dB
+     - 70.8 dB
 
-The model's upper pole reads 4% to 8% low, because it takes the OTA as a
-single pole. The THD against input amplitude is shown below, the model's from
+The model bench also measures the pseudo-resistor replica at twice gmin and
+prints the share of the conductance that ngspice's gmin adds. Where that share
+exceeds one half (tt and ss_cold), the lower pole and the pseudo-resistor
+noise term are bounds set by the simulator, as the circuit's own lower corner
+is there (section 3.3). The model's upper pole reads 2% to 8% low, because it
+takes the OTA as a single pole. The THD against input amplitude is shown below, the model's from
 1 mVpp to its 1% point with the transistors' at 10, 16 and 20 mVpp beside it.
-It was made by `make thd-sweep` on 2026-12-25 (doc/thd.py), whose model
-bench runs gave the same parameters as the CI run. At 16 mVpp the model is
-within 0.1 dB of the transistors at tt and ff_hot, and 4.8 dB pessimistic at
+It was made by `make plots` on 2026-12-25 (doc/thd.py) from model bench
+runs on the same netlists as the CI run. At 16 mVpp the model is within
+0.1 dB of the transistors at tt and ff_hot, and 4.1 dB pessimistic at
 ss_cold, where the output clips hard between 16 and 20 mVpp.
 
 .. image:: thd.png
@@ -626,7 +436,7 @@ OpenROAD flow on sky130hd routed it with no violation, under a 20 ns virtual
 tester clock with 4 ns input and output delays and a 5% derate. The worst
 slack was 8.99 ns at the slow Liberty corner (ss, 100 C, 1.60 V) and 8.35 ns
 at the fast one (ff, -40 C, 1.95 V), both hold. The kit has no fast Liberty
-above 1.95 V. The flow took 47.5 s on 8 cores in the CI run.
+above 1.95 V. The flow figures are those of the CI run of section 3.2.
 
 8. Area and layout
 ==================
@@ -634,7 +444,7 @@ above 1.95 V. The flow took 47.5 s on 8 cores in the CI run.
 The core (ota, cmfb, bias and cap_array) is drawn by one gdstk script and is
 clean in DRC (KLayout and Magic) and LVS (Magic and netgen). The cells and
 their areas are listed below, from the CI run of section 3.2. The core area
-is 286,780 um2.
+is 249,750 um2.
 
 .. list-table::
    :header-rows: 1
@@ -643,22 +453,25 @@ is 286,780 um2.
      - Size
      - Area
    * - ota
-     - 566.0 um x 255.6 um
-     - 144,653 um2
+     - 341.0 um x 296.9 um
+     - 101,250 um2
    * - cmfb
-     - 140.6 um x 99.4 um
-     - 13,976 um2
+     - 140.6 um x 98.8 um
+     - 13,891 um2
    * - bias
-     - 160.1 um x 119.0 um
-     - 19,054 um2
+     - 206.0 um x 117.8 um
+     - 24,259 um2
    * - cap_array
-     - 308.0 um x 354.3 um
-     - 109,098 um2
+     - 309.7 um x 356.4 um
+     - 110,350 um2
 
-The input pair is interleaved in its own n-well on the tail, the folding
-sinks, trim sinks and trim reference share one interleaved row, the PNPs form
-a 3 x 3 array with the single device at the centre, and the 222 capacitor
-units fill a 15 x 15 common-centroid grid inside a ring of dummies. The
+The input pair is ten single fingers a side in ABBA order in its own n-well
+on the tail, and the folding sinks, trim sinks and trim reference fill two
+rows, each common-centroid on its own. The PNPs form a 3 x 3 array with the
+single device at the centre, and the 222 capacitor units fill a 15 x 15
+common-centroid grid inside a ring of dummies, routed so that the array turned
+half a turn is its own image with the P and N nets swapped. The layout script
+asserts the centroids of every matched pattern each time it runs. The
 picture below shows, from left to right, cap_array, ota, cmfb and bias. It is
 made by `make layout-plot` (doc/core_layout.py).
 

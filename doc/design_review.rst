@@ -264,3 +264,124 @@ each case. The findings and their status are listed below.
      - the sweep at gmin 1e-15 is dropped from the bench and the comparison
        kept in a note
      - bench ac; "Pseudo-resistor notes", section 3
+
+6. Review of the drawn core, the model and the datasheet
+========================================================
+
+The landed design was read again with the core drawn and extracted, and the
+reader ran the leak bench with larger wells, the cmrr deck without mismatch
+and `.ci/run` from a fresh clone. The findings and their status are listed
+below. The figures are from the CI run named in the datasheet, section 3.2,
+unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - bench leak at ff_hot with each well at 45 um2 instead of the
+       estimated 36 um2 gave 101.8 mV against the 100 mV row, and 200 um2
+       collapsed the summing nodes
+     - serious
+     - pair devices W 18 L 0.5, whose drain junctions carry the leakage of
+       a well of 72 um2 and 52 um, twice the estimate; the drawn well must
+       fit that area when pseudo_resistor is drawn
+     - row well_leak_shift at ff 70 C at 1.98 V and 1.62 V with 72 um2
+       wells; "Pseudo-resistor notes", section 4
+   * - R12
+     - below about 50 C the ac bench's lower corner is ngspice's gmin
+       (0.080 Hz from eight junction positions), printed as a typical
+       figure
+     - serious
+     - the datasheet gives it as a bound set by the simulator and requires
+       FR after any overload at every temperature; the model bench prints
+       the share of gmin in the replica conductance (gmin_share), and f_low
+       and the pseudo-resistor noise are marked as bounds where it exceeds
+       one half
+     - datasheet sections 3.3, 5 and 6; bench model at every corner
+       (gmin_share 0.81 at tt, 0.92 at ss_cold, 0.06 at ff_hot)
+   * - R13
+     - the cmrr deck without mismatch read 90.7 dB (tt), 91.7 dB (ss_cold)
+       and 89.6 dB (ff_hot) on the extracted core, set by XP and XN
+       differing by 2 fF in cap_array and 6.4 fF in ota
+     - serious
+     - cap_array drawn as its own image turned half a turn with the P and
+       N nets swapped; XP and XN gate tracks of the ota cross three times
+       and twin tracks have one length
+     - row cmrr_nominal (at least 100 dB at every corner); row cmrr;
+       "Symmetry of the core halves"
+   * - R14
+     - the input pair ABBAABBAAB (centroids 4.4 and 4.6 units) and the sink
+       row PNPNPNP, centre, NPNPNPN (45 um apart) were interleaved but not
+       common-centroid
+     - moderate
+     - input pair as ten single fingers a side in ABBA order; sinks in two
+       rows, PNNPTttTPNNP and CPNN1PPN3C, each common-centroid; ota from
+       144,653 um2 to 101,250 um2
+     - centroid assertions of layout/core.py (bound 0 um for XIP and XIN,
+       XSP and XSN, XTP and XTN, each row and the whole cell); row
+       cmrr_nominal
+   * - R15
+     - `.ci/run` stopped at `pip install` where python3 is the system's
+       externally managed Python
+     - moderate
+     - the Makefile makes build/venv and installs requirements.txt into
+       it; `.ci/run` installs python3-venv where it is missing
+     - `.ci/run` from a fresh clone with /usr/bin first on the path and
+       with the usual path (README, section 3)
+   * - R16
+     - bench stab wired the blocks by hand, without the wire loads and
+       test_control of maplead.sp
+     - moderate
+     - the top level is maplead_loop, with the OTA outputs brought out, and
+       maplead, which joins them; bench stab opens the loops inside
+       maplead_loop
+     - rows stability_dm and stability_cm; "Bench notes", section 5
+   * - R17
+     - the datasheet gave only each row's worst figure
+     - moderate
+     - doc/figures.py writes every row at tt, ss_cold and ff_hot with its
+       limit and source from one run's report (`make figures`)
+     - datasheet section 3.2; tests of doc/figures.py
+   * - R18
+     - bench leak held the output at a PTAT estimate of VCM (0.80 V at
+       70 C) and ran at 1.98 V only
+     - moderate
+     - the bench takes the output common mode from an operating point of
+       the whole front end in the same run, at 1.98 V and 1.62 V
+     - row well_leak_shift (output common mode 0.853 V and 0.823 V)
+   * - R19
+     - `make top` as the first command in a fresh clone stopped on the
+       missing build/gds/cap_array.gds
+     - serious
+     - `make top` draws the core first, and every Python step depends on
+       the project's own environment
+     - `make top` and `make test` first in fresh clones; "Fresh machine
+       notes"
+   * - R27
+     - the model's f_low and pseudo-resistor noise at tt and ss_cold came
+       from a replica whose conductance gmin sets
+     - moderate
+     - same-corner block runs kept, with gmin_share printed and the figures
+       marked as bounds where it exceeds one half
+     - bench model at every corner; "Behavioural model", section 7
+   * - R28
+     - five two-finger units a side cannot be common-centroid, and
+       mirrored rows of seven miss by a seventh of a row pitch
+     - moderate
+     - single fingers for the input pair, a four and three split of the
+       sinks in each row
+     - centroid assertions of layout/core.py
+
+The supply current was trimmed in the same pass, to leave room for the modes
+of the plan: 15.03 uA at tt against 17.25 uA, with the signal path unchanged
+("Supply current trim"). The restore release was given a fourth attempt
+(RR1), a follower that holds each restore switch gate at a fixed distance
+from its pair's n-well. restore_full_gain is met at every corner, and
+restore_early_thd stays open ("Release of fast restore with a signal
+present", sections 7 and 8).

@@ -21,7 +21,8 @@ SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
 
 # benches with no corners, whose one run signoff files under tt
 ONE_RUN = ("logic", "flow")
-MIXED = "extracted core"
+# Every bench simulates the core extracted and the other cells from their
+# schematics, and signoff names such a run after its schematic.
 EXTRACTED = "extracted core"
 
 
@@ -120,10 +121,8 @@ def corner_of(where):
 # ------------------------------------------------------------------------------
 
 def number(value):
-    if value == 0:
-        return "0"
-    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
-    return f"{value:,.{digits}f}" if abs(value) >= 1e4 else f"{value:.{digits}f}"
+    """Four significant digits, thousands grouped above 10,000."""
+    return f"{value:,.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
 def limit_text(entry):
@@ -168,13 +167,10 @@ def table_rows(config, folder, pending=()):
             cells.append(number(worst(found, entry)) if found else "")
         if bench in ONE_RUN:
             cells = [f"{cells[0]} (one run)", "", ""]
-        netlists = {netlist for _, _, netlist in grouped[name]}
         if bench in SOURCES:
             source = SOURCES[bench]
-        elif netlists == {"layout"}:
-            source = EXTRACTED
         else:
-            source = MIXED
+            source = EXTRACTED
         lines.append([name, limit_text(entry), *cells, source, status_text(status[name], entry, pending)])
     return lines
 

@@ -16,7 +16,9 @@ gain of 100. Pseudo-resistors of back-to-back pfet_01v8 pairs across the
 feedback capacitors hold the DC level of the summing nodes, and lvt restore
 switches across each pair bypass them at power-up and on FR. On release the
 switch gates step to the edge of conduction and then ramp slowly, so that the
-input capacitors keep almost none of the electrode signal as offset. A
+input capacitors keep almost none of the electrode signal as offset, and each
+gate follows its own pair's n-well, so that the signal on the well does not
+turn the switch on. A
 differential-difference pair holds the output common mode at VCM. A PTAT
 current from a 1:8 pnp_05v5 pair biases every block and sets VCM through a
 res_high_po string. The test control is synthesised to sky130_fd_sc_hd cells
@@ -46,8 +48,8 @@ circuits/maplead.sp only wires them.
 | cap_array | Cin, Cinj and Cf of both sides in 0.5 pF cap_mim_m3_1 units, typed out by circuits/cap_array.py |
 | ota | folded cascode, lvt input pair, degenerated long NMOS folding sinks |
 | cmfb | two strong-inversion lvt pairs against VCM, summed onto the OTA's trim sinks |
-| pseudo_resistor | four back-to-back pfet_01v8 pairs, each in its own n-well with its lvt restore switch |
-| restore_ramp | two-step release of the restore switch gates: a step to a replica's edge of conduction, then a ramp of a few V/s |
+| pseudo_resistor | four back-to-back pfet_01v8 pairs (W 18 drains), each in its own n-well with its lvt restore switch, whose gate follows the well through an lvt follower |
+| restore_ramp | two-step release of the restore switches: a step to a replica's edge of conduction, a ramp of about 8 V/s, and the follower current from a replica at VCM |
 | bias | PTAT core, start-up, reference currents and the VCM string with its decoupling |
 | atb_mux | transmission gates from OUTP and OUTN, or VCM, to ATBP and ATBN |
 | test_control | rtl/test_control.sv, synthesised by Yosys and written out by scripts/netlist_to_spice.py |
@@ -55,11 +57,14 @@ circuits/maplead.sp only wires them.
 The core, made of ota, cmfb, bias and cap_array, is drawn by one gdstk script,
 layout/core.py, which writes each cell to build/gds/CELL.gds. Each MOS row
 holds one device type and finger width with dummies at both ends and tap
-strips or columns within latch-up reach. The input pair is interleaved in its
-own n-well on the tail, and the folding sinks, trim sinks and trim reference
-share one interleaved row. The PNPs form a 3 x 3 array with the single device at
-the centre, and the capacitors a 15 x 15 common-centroid grid inside a ring of
-dummy units. Resistors are straight segments, and each schematic names the
+strips or columns within latch-up reach. The input pair is ten single fingers
+a side in ABBA order in its own n-well on the tail, and the folding sinks,
+trim sinks and trim reference fill two rows, each common-centroid on its own.
+The script asserts the centroid offset of every matched pattern each time it
+runs. The PNPs form a 3 x 3 array with the single device at the centre, and
+the capacitors a 15 x 15 common-centroid grid inside a ring of dummy units,
+routed so that the array turned half a turn is its own image with the P and N
+nets swapped. Resistors are straight segments, and each schematic names the
 same series chain. The GDS is built from the script and never committed. Every
 bench of the front end simulates the extracted netlists of these four cells
 and the schematics of the others.
@@ -89,10 +94,11 @@ The pins of the top level are listed below. Digital inputs are 1.8 V CMOS.
 | RST_N | 0 forces normal mode with the bus released and the restore switches closed |
 
 Fast restore must be asserted for at least 2 ms after power-up, after every
-change of TEST and after an electrode is connected. After FR falls, a small
-signal has its gain back within 20 ms, a full 10 mVpp signal needs up to
-150 ms (at ss_cold) before its THD is below -60 dB, and the restore switches
-are fully open within about 0.6 s.
+change of TEST, after an electrode is connected, and after any overload that
+saturates the outputs, at every temperature. After FR falls, a signal of up
+to 10 mVpp has its gain back within 20 ms. A full 10 mVpp signal meets the THD
+row over two periods ending 0.2 s after the release, but not yet from 20 ms to
+40 ms at tt and ss_cold.
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics at the
 three corners with their curves, the test mode, fast restore, the behavioural
@@ -100,64 +106,72 @@ model, the test control and the layout.
 
 ## 3. Results
 
-The figures below come from one `make test` run by `.ci/run` in a fresh clone
-of commit 381b872 (402 s wall time on this machine, 8 cores): the core
-configuration signoff/maplead_core.toml and the front-end configuration
-signoff/maplead.toml, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
-high passives) and ff_hot (1.98 V, 70 C, low passives). The core
-configuration printed SIGNOFF PASS, and the front-end configuration SIGNOFF
-OPEN with 30 of 32 rows met and the two unmet rows listed in signoff/pending.
-Each figure is the worst over the corners and conditions that its row names.
-In the column "netlist", "extracted core" means ota, cmfb, bias and cap_array
-from their extracted layouts and every other cell from its schematic. signoff
-prints such mixed runs as "on the schematic". "model" is the behavioural
-model with parameters from block runs on those netlists, "RTL" the test
-control in Icarus, and "routed" its layout from the stock OpenROAD flow. The
-rows from function_tt to flow_slack_fast are the specification's, and the rest
-are the project's own.
+The figures below come from one `make test` run by `.ci/run` in a fresh
+clone of commit feca992 (437 s wall time on this machine, 8 cores, with
+/usr/bin first on the path and an empty HOME): the core configuration
+signoff/maplead_core.toml and the front-end configuration signoff/maplead.toml,
+at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives) and
+ff_hot (1.98 V, 70 C, low passives). The core configuration printed SIGNOFF
+PASS, and the front-end configuration SIGNOFF OPEN, with every row met but
+restore_early_thd, which is listed in signoff/pending. Each figure is the
+worst over the corners and conditions that its row names. The datasheet,
+section 3.2, gives every row at each corner from the same run. In the column
+"netlist", "extracted core" means ota, cmfb, bias and cap_array from their
+extracted layouts and every other cell from its schematic. signoff prints
+such mixed runs as "on the schematic". "model" is the behavioural model with
+parameters from block runs on those netlists, "RTL" the test control in
+Icarus, and "routed" its layout from the stock OpenROAD flow. The rows from
+function_tt to flow_slack_fast are the specification's, and the rest are the
+project's own.
 
 | row | limit | worst | where | netlist | status |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | at least 39 and at most 40.5 dB | 39.96 dB | tt | extracted core | met |
-| function | at least 39 and at most 40.5 dB | 39.96 dB | ff_hot | extracted core | met |
-| upper_corner | at least 1000 Hz | 5622 Hz | ss_cold | extracted core | met |
-| gain | at least 39 and at most 40.5 dB | 39.97 dB | ff_hot | extracted core | met |
-| noise | at most 5 uVrms | 2.708 uVrms | ff_hot | extracted core | met |
-| thd | at most -60 dB | -80.72 dB | ss_cold | extracted core | met |
-| cmrr | at least 60 dB | 81.75 dB | tt sample 27 | extracted core | met |
-| lower_corner | at most 2 Hz | 0.7408 Hz | ff_hot temp=70 | extracted core | met |
-| testmode | at least -20.3 and at most -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
-| supply_current | at most 20 uA | 17.25 uA | tt | extracted core | met |
+| function_tt | 39 to 40.5 dB | 39.98 dB | tt | extracted core | met |
+| function | 39 to 40.5 dB | 39.98 dB | tt | extracted core | met |
+| upper_corner | at least 1000 Hz | 5670 Hz | ss_cold | extracted core | met |
+| gain | 39 to 40.5 dB | 40.01 dB | ff_hot | extracted core | met |
+| noise | at most 5 uVrms | 2.89 uVrms | ff_hot | extracted core | met |
+| thd | at most -60 dB | -76.14 dB | ff_hot | extracted core | met |
+| cmrr | at least 60 dB | 86.52 dB | tt sample 19 | extracted core | met |
+| lower_corner | at most 2 Hz | 1.471 Hz | ff_hot temp=70 | extracted core | met |
+| testmode | -20.3 to -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
+| supply_current | at most 20 uA | 15.03 uA | tt | extracted core | met |
 | dynamic_range | at least 66 dB | 69.14 dB | ss_cold | model | stretch, met |
-| noise_stretch | at most 3 uVrms | 2.708 uVrms | ff_hot | extracted core | stretch, met |
+| noise_stretch | at most 3 uVrms | 2.89 uVrms | ff_hot | extracted core | stretch, met |
 | stability_dm | at least 60 deg | 90.82 deg | ff_hot | extracted core | met |
-| stability_cm | at least 50 deg | 66.14 deg | ss_cold | extracted core | met |
-| startup | at most 200 us | 75.15 us | ff_hot | extracted core | met |
-| model_gain | at most 0.2 dB | 0.0188 dB | ff_hot | model against extracted core | met |
+| stability_cm | at least 50 deg | 66.26 deg | ss_cold | extracted core | met |
+| startup | at most 200 us | 67.45 us | ff_hot | extracted core | met |
+| model_gain | at most 0.2 dB | 0.0608 dB | ff_hot | model | met |
 | logic_bench | at most 0 | 0 | one run | RTL | met |
 | logic_reset | at most 0 | 0 | one run | RTL | met |
 | flow_violations | at most 0 | 0 | slow and fast | routed | met |
 | flow_slack_slow | at least 0 ns | 8.986 ns | ss 100 C 1.60 V | routed | met |
-| flow_slack_fast | at least 0 ns | 8.350 ns | ff -40 C 1.95 V | routed | met |
-| dc_margin | at least 50 mV | 88.88 mV | ff_hot temp=0 vdd=1.62 | extracted core | met |
-| restore_gain | at least 39 and at most 40.5 dB | 39.92 dB | tt | extracted core | met |
-| restore_full_gain | at least 39 and at most 40.5 dB | 38.08 dB | ss_cold | extracted core | unmet after three attempts, listed in signoff/pending |
-| restore_early_thd | at most -60 dB | -19.89 dB | ss_cold | extracted core | unmet after three attempts, listed in signoff/pending |
-| restore_settled_thd | at most -60 dB | -81.14 dB | ff_hot | extracted core | met |
-| restore_release_thd | at most -60 dB | -81.21 dB | ss_cold | extracted core | met |
-| well_leak_shift | at most 100 mV | 87.9 mV | ff_hot | extracted core | met |
-| startup_current | at most 50 nA | 13.76 nA | ff_hot | extracted core | met |
-| bias_started | at least 0.55 and at most 0.9 V | 0.8519 V | ff_hot | extracted core | met |
-| cmfb_started | at least 0.55 and at most 0.9 V | 0.8533 V | ff_hot | extracted core | met |
+| flow_slack_fast | at least 0 ns | 8.35 ns | ff -40 C 1.95 V | routed | met |
+| dc_margin | at least 50 mV | 89.48 mV | ff_hot temp=0 vdd=1.62 | extracted core | met |
+| restore_gain | 39 to 40.5 dB | 39.99 dB | tt | extracted core | met |
+| restore_full_gain | 39 to 40.5 dB | 39.99 dB | ff_hot | extracted core | met |
+| restore_early_thd | at most -60 dB | -46.15 dB | tt | extracted core | unmet, listed in signoff/pending |
+| restore_settled_thd | at most -60 dB | -71.5 dB | ss_cold | extracted core | met |
+| restore_release_thd | at most -60 dB | -70.76 dB | ss_cold | extracted core | met |
+| well_leak_shift | at most 100 mV | 81.51 mV | ff_hot vdd=1.98 | extracted core | met |
+| startup_current | at most 50 nA | 25.27 nA | ff_hot | extracted core | met |
+| bias_started | 0.55 to 0.9 V | 0.8551 V | ff_hot | extracted core | met |
+| cmfb_started | 0.55 to 0.9 V | 0.8565 V | ff_hot | extracted core | met |
 | electrode_switch | at most 2000 Ohm | 1441 Ohm | ss_cold | extracted core | met |
+| cmrr_nominal | at least 100 dB | 129.1 dB | ss_cold | extracted core | met |
 | dda_sense | at least 0.33 | 0.2733 | ss_cold | extracted core | stretch, unmet |
-| tester_gain | at least -20.3 and at most -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
-| tester_thd | at most -60 dB | -77.28 dB | ss_cold | extracted core | met |
+| tester_gain | -20.3 to -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
+| tester_thd | at most -60 dB | -72.66 dB | ss_cold | extracted core | met |
 
-The specification names the schematic for CMRR. CI runs 30 seeds with the
-core extracted, which is the stricter case, and `make mismatch` ran 300 seeds
-on the schematic (worst 84.1 dB, mean 99.1 dB, sigma 9.3 dB) with the DC output
-offset at 0.97 mV rms.
+Below about 50 C the lower corner is a bound set by ngspice's gmin, not a
+typical figure (datasheet, section 3.3), so recovery from an overload needs
+FR at every temperature. The specification names the schematic for CMRR. CI
+runs 30 seeds with the core extracted, which is the stricter case, and the row
+cmrr_nominal runs the same deck without a mismatch sample, so that it reads
+only the difference between the drawn halves (90.7 dB at tt before the halves
+were drawn as mirror images). `make mismatch` ran 300 seeds on the schematic
+before that change and the bias trim (worst 84.1 dB, mean 99.1 dB, sigma
+9.3 dB), with the DC output offset at 0.97 mV rms, and was not run again.
 
 The core configuration holds its own rows on the extracted netlists of the
 four cells, at the same corners. It also passes DRC in KLayout and Magic, LVS
@@ -166,37 +180,41 @@ fault (a Cf bottom plate drawn on the wrong net) fails LVS.
 
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
-| core_noise | at most 5 uVrms | 2.708 uVrms | ff_hot | met |
+| core_noise | at most 5 uVrms | 2.89 uVrms | ff_hot | met |
 | core_stability_dm | at least 60 deg | 90.82 deg | ff_hot | met |
-| core_stability_cm | at least 50 deg | 66.14 deg | ss_cold | met |
-| core_startup | at most 200 us | 75.15 us | ff_hot | met |
+| core_stability_cm | at least 50 deg | 66.26 deg | ss_cold | met |
+| core_startup | at most 200 us | 67.45 us | ff_hot | met |
 
 The front-end configuration carries three planted faults, and each fails its
 row in CI: the restore release driven by the wrong polarity (lower_corner),
 the pseudo-resistor pairs drawn as pfet_01v8_lvt, which moves the model's
-f_low from 0.085 Hz to 71.6 Hz at tt (lower_corner), and the reset gate
-dropped from the VCM test-bus enable (logic_reset).
+f_low (lower_corner), and the reset gate dropped from the VCM test-bus enable
+(logic_reset).
 
-With a 10 mVpp signal present when FR falls, the output is compressed until
-the restore switches open, for up to 0.16 s at ss_cold, which the two unmet
-rows record. Three attempts are recorded in the note "Release of fast restore
-with a signal present" (sections 3 and 6), with the next step, a switch gate
-held above each pair's n-well by a replica-biased follower. The short benches
-were also run with the core extracted at eight crossings of the supply,
-temperature, process and passive ranges with `make crossings`, outside CI, and
-met every row there.
+The supply current was trimmed from 17.25 uA to 15.03 uA at tt in the bias
+and cmfb reference branches, with the signal path unchanged, to leave room for
+the modes of the plan (doc/notes/current-trim.md). With a 10 mVpp signal
+present when FR falls, the restore switch gates now follow their own n-wells,
+so the gain 20 ms after FR is met at every corner (row restore_full_gain).
+The THD from 20 ms to 40 ms after FR still misses at tt and ss_cold (row
+restore_early_thd), after four recorded attempts in the note "Release of fast
+restore with a signal present" (sections 3, 6, 7 and 8). Two periods ending
+0.2 s after the release meet the THD row at every corner. The short benches
+were last run at the eight crossings of the supply, temperature, process and
+passive ranges with `make crossings` before the changes above, and met every
+row there. They were not run again.
 
 ## 4. Layout
 
 The drawn cells and their areas are listed below, from the same run. The core
-area is the sum of the four cells, 286,780 um2.
+area is the sum of the four cells, 249,750 um2.
 
 | cell | size | area |
 | --- | --- | --- |
-| ota | 566.0 um x 255.6 um | 144,653 um2 |
-| cmfb | 140.6 um x 99.4 um | 13,976 um2 |
-| bias | 160.1 um x 119.0 um | 19,054 um2 |
-| cap_array | 308.0 um x 354.3 um | 109,098 um2 |
+| ota | 341.0 um x 296.9 um | 101,250 um2 |
+| cmfb | 140.6 um x 98.8 um | 13,891 um2 |
+| bias | 206.0 um x 117.8 um | 24,259 um2 |
+| cap_array | 309.7 um x 356.4 um | 110,350 um2 |
 
 The picture below shows, from left to right, cap_array, ota, cmfb and bias. It
 is made by `make layout-plot` (doc/core_layout.py, with KLayout's Python
@@ -208,8 +226,11 @@ module).
 
 The project needs ngspice, Magic, netgen, KLayout, Yosys, OpenVAF, Icarus
 Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with
-NumPy, pytest and gdstk, the sky130A kit under $PDK_ROOT, and `signoff`, the
-sign-off command of this machine. The plots also need matplotlib. signoff runs
+its venv module, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off
+command of this machine. The Makefile installs NumPy, pytest and gdstk
+(requirements.txt) into a virtual environment of its own, build/venv, and puts
+it first on the path of every recipe, so an externally managed system Python
+is never written to. The plots also install matplotlib there. signoff runs
 DRC, LVS and extraction of the drawn cells and every bench at every corner,
 and holds each figure to its row. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -222,6 +243,8 @@ Two commands do all the set-up:
 | `make top` | the main job: the whole front end from power-up at tt, printing its gain, supply current, VCM and output common mode |
 | `make test` | the tests: regenerates the generated netlists and compares them, compiles the model, runs the Python tests, draws the core, then `signoff run` on signoff/maplead_core.toml and on signoff/maplead.toml |
 
+Each works as the first command in a fresh clone and builds what it needs.
+
 `.ci/run` installs what these use and runs `make test`. Longer runs are make
 targets outside CI, with their results recorded in doc/notes:
 
@@ -232,5 +255,6 @@ targets outside CI, with their results recorded in doc/notes:
 | `make model` | compiles model/maplead.va into build/model/maplead.osdi |
 | `make plots` | gain, input noise density and THD against amplitude at three corners (doc/gain.png, doc/noise.png, doc/thd.png) |
 | `make thd-sweep` | THD against amplitude alone, from the model at three corners |
+| `make figures RUN="..."` | the datasheet's table of every row at three corners (doc/datasheet_figures.rst), from the run folders of the last `make test` |
 | `make mismatch` | 300 fixed seeds at tt of benches cmrr (schematic) and offset |
 | `make crossings` | the short benches at eight crossings of the ranges |

@@ -63,3 +63,23 @@ The model figures at 10 and 20 mVpp equal the transistors' by construction. At 1
 ## 6. Model fault
 
 tests/faults/pseudo_lvt.patch draws the pseudo-resistor's back-to-back pairs as pfet_01v8_lvt. At tt the model's f_low moves from 0.085 Hz to 71.6 Hz and its dr_db from 71.4 dB to 56.3 dB, and the whole circuit's lower corner reaches 70.7 Hz at 70 C, so row lower_corner fails. These figures come from single runs of benches model and ac at tt on a patched copy. The model tracked the circuit through the fault, with gain_error_db 0.10 dB.
+
+## 7. Bounds set by gmin
+
+ngspice puts gmin (1e-12 S) across every junction, and below about 50 C that
+is most of the pseudo-resistor conductance. The OTA deck therefore measures
+the replica conductance once more at twice gmin, after every other analysis,
+and the bench prints gmin_share, the part of the conductance that gmin adds,
+taken as linear in gmin. Where it exceeds one half, f_low and the
+pseudo-resistor noise term are bounds set by the simulator: the device's own
+lower corner lies lower, and its noise term is smaller. The operating point
+fails at a lower gmin at 27 C and 0 C ("Pseudo-resistor notes", section 3),
+so no lower setting can replace the same-corner block run. The figures below
+are from `signoff sim signoff/maplead.toml model` at the three corners on
+commit 0e5780f (core extracted, other cells schematic).
+
+| corner | g_pseudo (pS) | gmin_share | f_low (Hz) | reading |
+| --- | --- | --- | --- | --- |
+| tt | 0.300 | 0.81 | 0.095 | bound |
+| ss_cold | 0.265 | 0.92 | 0.074 | bound |
+| ff_hot | 4.11 | 0.06 | 1.48 | device |

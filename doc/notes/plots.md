@@ -39,8 +39,7 @@ three corners and then the two scripts.
 
     make plots
 
-The target needs matplotlib (`python3 -m pip install matplotlib`), and CI does
-not run it. At most PLOT_JOBS runs (3 by default) go at once, each with one
+The target installs matplotlib into build/venv, and CI does not run it. At most PLOT_JOBS runs (3 by default) go at once, each with one
 ngspice on one thread. The run folders are build/plots/BENCH_CORNER, and each script
 takes the deck folders and the output file as arguments.
 
@@ -52,8 +51,9 @@ file is missing or garbled, or when a core cell of the run was not extracted.
 
 ## 4. Recorded run
 
-The committed plots come from `make plots PLOT_JOBS=2` on 2026-12-25. The
-netlist is the extracted core (cap_array, ota, cmfb and bias from Magic) with
+The committed plots come from `make plots` (PLOT_JOBS 3) on 2026-12-25, on
+commit feca992 with the core drawn as mirror halves, the bias trimmed and the
+pseudo-resistor drains at W 18. The netlist is the extracted core (cap_array, ota, cmfb and bias from Magic) with
 every other cell as schematic. The corners are listed below.
 
 | corner | process | supply | temperature | res and cap |
@@ -66,14 +66,17 @@ doc/gain.py printed the following figures.
 
 | corner | gain at 100 Hz | lower -3 dB | upper -3 dB |
 | --- | --- | --- | --- |
-| tt | 39.934 dB | 0.08447 Hz | 6705.3 Hz |
-| ss_cold | 39.916 dB | 0.06987 Hz | 5622.4 Hz |
-| ff_hot | 39.966 dB | 0.7408 Hz | 7911.5 Hz |
+| tt | 39.934 dB | 0.0891 Hz | 6740.6 Hz |
+| ss_cold | 39.917 dB | 0.06921 Hz | 5670.2 Hz |
+| ff_hot | 40.007 dB | 1.471 Hz | 7862.7 Hz |
 
 doc/noise.py printed the following figures.
 
 | corner | density at 10 Hz | density at 1 kHz | 1 Hz to 1 kHz |
 | --- | --- | --- | --- |
-| tt | 225.6 nV/rtHz | 55.7 nV/rtHz | 2.513 uVrms |
-| ss_cold | 228.1 nV/rtHz | 56.4 nV/rtHz | 2.541 uVrms |
-| ff_hot | 245.4 nV/rtHz | 56.5 nV/rtHz | 2.708 uVrms |
+| tt | 225.7 nV/rtHz | 55.6 nV/rtHz | 2.513 uVrms |
+| ss_cold | 227.9 nV/rtHz | 56.3 nV/rtHz | 2.536 uVrms |
+| ff_hot | 265.3 nV/rtHz | 56.5 nV/rtHz | 2.890 uVrms |
+
+The lower corners at tt and ss_cold are bounds set by ngspice's gmin
+("Behavioural model", section 7).
