@@ -193,7 +193,7 @@ f_low (lower_corner), and the reset gate dropped from the VCM test-bus enable
 
 The supply current was trimmed from 17.25 uA to 15.03 uA at tt in the bias
 and cmfb reference branches, with the signal path unchanged, to leave room for
-the modes of the plan (doc/notes/current-trim.md). With a 10 mVpp signal
+the modes of the plan (note "Supply current trim"). With a 10 mVpp signal
 present when FR falls, the restore switch gates now follow their own n-wells,
 so the gain 20 ms after FR is met at every corner (row restore_full_gain).
 The THD from 20 ms to 40 ms after FR still misses at tt and ss_cold (row
