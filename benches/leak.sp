@@ -47,7 +47,15 @@ let vcm_v = v(xf.xd.vcm)
 print vocm_v vcm_v
 alter vout dc = $&vocm_v
 op
-let shift_mv = 1000*(v(out) - v(sum))
-print shift_mv
+
+* A failed second operating point leaves the first one's plot in place, with
+* the output end still at 0.85 V, so the shift is printed only from its own run.
+let vout_v = v(out)
+if abs(vout_v - op1.vocm_v) < 1e-6
+  let shift_mv = 1000*(v(out) - v(sum))
+  print shift_mv
+else
+  echo "leak: the operating point at the circuit's output common mode did not run"
+end
 .endc
 .end
