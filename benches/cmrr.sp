@@ -23,7 +23,7 @@ ven  en 0 dc 0.9 ac {1.5*common - 0.5}
 vtp  tp 0 0.9
 vtn  tn 0 0.9
 
-xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn vdd vio 0 fixture
+xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ vip  ep  cmi dc 0 ac 1
 vtp  tp  0 0.9
 vtn  tn  0 0.9
 
-xf   ep cmi tp tn tst fr s1 s0 rstn outp outn atbp atbn vdd vio 0 fixture
+xf   ep cmi tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
 
 * current probe into the summing node XP, off during .noise
 iinj 0 xf.xd.xp dc 0 ac 0

@@ -21,7 +21,7 @@ vep  ep 0 0.9
 vtp  tp 0 0.9
 vtn  tn 0 0.9
 
-xf   ep ep tp tn tst fr s1 s0 rstn outp outn atbp atbn vdd vio 0 fixture
+xf   ep ep tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
 
 .control
 set num_threads=1

@@ -28,18 +28,22 @@ RSN    ecm    inn    10k
 RTP    tcm    tstp   1k
 RTN    tcm    tstn   1k
 
-* digital pins through kit buffers: RST_N 1, FR 0, TEST 0, ATB_SEL 0 and bus
+* digital pins through kit buffers: RST_N 1, FR 0, TEST 0, ATB_SEL 0 and bus,
+* SDN 0, RLD_EN 1
 XBT    lo     0 0 vio vio test     sky130_fd_sc_hd__buf_2
 XBF    lo     0 0 vio vio fr       sky130_fd_sc_hd__buf_2
 XBS1   lo     0 0 vio vio sel1     sky130_fd_sc_hd__buf_2
 XBS0   bus    0 0 vio vio sel0     sky130_fd_sc_hd__buf_2
 XBR    hi     0 0 vio vio rstn     sky130_fd_sc_hd__buf_2
+XBSD   lo     0 0 vio vio sdn      sky130_fd_sc_hd__buf_2
+XBRE   hi     0 0 vio vio rlden    sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Front end, loops open at the OTA outputs
 * ------------------------------------------------------------------------------
 
-XD     inp inn outp outn otap otan test tstp tstn fr sel1 sel0 atbp atbn rstn vdd 0  maplead_loop
+XD     inp inn outp outn otap otan test tstp tstn fr sel1 sel0 atbp atbn rstn sdn rlden rld lod vdd 0
++      maplead_loop
 
 * A series source and a shunt current source on each side give Middlebrook's
 * double injection. Both are zero at DC.

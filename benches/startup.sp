@@ -21,7 +21,7 @@ vsupply  supply   0    pwl(0 0 {tramp} {vdd})
 rsupply  supply   vdd  1
 
 * device under test, its OTA current read in the IBN wire
-xbias    vcm  ibp_ota  ibn_ota  ibp_cmfb  ibp_rel  vdd  0  bias
+xbias    vcm  ibp_ota  ibn_ota  ibp_cmfb  ibp_rel  ibp_rld  ibp_lo  vdd  0  vdd  0  bias
 vibn     ibn_ota  ibn_load  0
 
 * real load: the OTA and cmfb, summing nodes at VCM

@@ -24,7 +24,7 @@ vfr  fr   0 0
 vs1  s1   0 0
 vs0  s0   0 0
 
-xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn vdd vio 0 fixture
+xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * bias.sp : PTAT current reference, start-up and VCM
 * ------------------------------------------------------------------------------
 
-.subckt bias VCM IBP_OTA IBN_OTA IBP_CMFB IBP_REL VDD VSS
+.subckt bias VCM IBP_OTA IBN_OTA IBP_CMFB IBP_REL IBP_RLD IBP_LO EN EN_B VDD VSS
 
 * ------------------------------------------------------------------------------
 * PTAT core
@@ -113,13 +113,30 @@ xmn3   sinkgate sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.5
 xmn4   IBP_OTA  sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 fingers, 0.5 uA
 xmn5   IBP_CMFB sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 finger, 0.25 uA
 xmn6   IBP_REL  sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 finger, 0.25 uA
+xmn7   IBP_RLD  sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 finger, 0.25 uA
+xmn8a  IBP_LO   sinkgate lo1 VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 fingers in series, 60 nA
+xmn8b  lo1      sinkgate lo2 VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn8c  lo2      sinkgate lo3 VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn8d  lo3      sinkgate VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 
-xms1   start ngate VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, 25 nA at most once ngate is up
+xms1   start ngate sup VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, 25 nA at most once ngate is up
 xms2   start ngate VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ overpowers xms1 once the core runs
 xms3   pgate start VSS VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pgate down while start is high
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+
+* EN low turns every PMOS mirror off through pgate and holds start and
+* sinkgate low. The start-up pull-up gets a series switch, because with ngate
+* low it would otherwise pull start up against xmen3 for the whole shutdown.
+xmen1  pgate    EN   VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmen2  sup      EN_B VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ in the start-up row
+xmen3  start    EN_B VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ beside xms2
+xmen4  sinkgate EN_B VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ in the sink row
 
 .ends bias

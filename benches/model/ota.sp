@@ -13,7 +13,7 @@
 
 * supply and bias
 vdd  vdd  0 {vdd}
-xbias vcm ibp_ota ibn_ota ibp_cmfb ibp_rel vdd 0 bias
+xbias vcm ibp_ota ibn_ota ibp_cmfb ibp_rel ibp_rld ibp_lo vdd 0 vdd 0 bias
 
 * amplifier under test
 xota  xp xn outp outn cmc ibp_ota ibn_ota vdd 0 ota
