@@ -11,16 +11,16 @@
 vdd  vdd 0 pwl(0 0 100u {vdd})
 vio  vio 0 pwl(0 0 100u {vdd})
 
-* electrodes, 1 mVpp differential from 4 ms
-vep  ep 0 sin(0.9  0.25m 100 4m)
-ven  en 0 sin(0.9 -0.25m 100 4m)
+* body with the right-leg drive in use, mains on, 1 mVpp ECG from 4 ms
+xb   ep en rld 0 body rs=1meg cbody=200p imains=0.2u asig=1m fsig=100 tsig=4m
 vtp  tp 0 0.9
 vtn  tn 0 0.9
 
-* pins: reset held for 2.5 ms, then normal mode
-vrst rstn 0 pwl(0 0 2.5m 0 2.501m {vdd})
+* pins: reset for 0.5 ms, fast restore until 2.5 ms, then normal mode with
+* the modes on
+vrst rstn 0 pwl(0 0 0.5m 0 0.501m {vdd})
+vfr  fr   0 pwl(0 {vdd} 2.5m {vdd} 2.501m 0)
 vtst tst  0 0
-vfr  fr   0 0
 vs1  s1   0 0
 vs0  s0   0 0
 
@@ -36,7 +36,9 @@ meas tran vcm_v   avg v(xf.xd.vcm) from=12m to=14m
 let vocm = (v(outp) + v(outn))/2
 meas tran vocm_v  avg vocm from=12m to=14m
 meas tran cmc_v   avg v(xf.xd.cmc) from=12m to=14m
-meas tran idd     avg i(vdd) from=12m to=14m
+
+* supply current over one mains period
+meas tran idd     avg i(vdd) from=14m to=34m
 let idd_ua = -idd*1e6
 print idd_ua
 

@@ -19,6 +19,7 @@ BAND_HZ = (1.0, 1000.0)
 # devices are told apart by their instance names in the OTA netlist.
 GROUPS = [
     ("source_resistors", r"^(x\w*\.)?x?r(e|s|src|t)[pn]?(\.|$)"),
+    ("modes",            r"(^|\.)x(rld|lo)\."),
     ("switches",         r"(^|\.)x(sw|pr|atb|input_switches|pseudo|restore)\w*\."),
     ("cmfb",             r"(^|\.)xcmfb\w*\."),
     ("bias",             r"(^|\.)xbias\w*\.|(^|\.)xota\w*\.x(pb|nb|rb|rdb)\w*\."),
