@@ -1,5 +1,135 @@
-* placeholder, replaced by the right-leg drive cell
+* ------------------------------------------------------------------------------
+* rld.sp : right-leg drive, integrator with a zero
+* ------------------------------------------------------------------------------
+
 .subckt rld AP AN VCM RLD IBP EN EN_B FOLLOW FOLLOW_B VDD VSS
-xoff RLD VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
-xref IBP IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+
+* PMOS unit W 2 L 2 carries 50 nA
+XR1    pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ five units take IBP, 0.25 uA
+XR2    pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XR3    pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XR4    pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XR5    pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* NMOS reference
+XSNR   nref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
+XNR    nref   nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Common-mode transconductor
+* ------------------------------------------------------------------------------
+
+* One pair for each electrode against VCM, each in its own n-well on its tail.
+* The summed output is zero exactly when the mean of AP and AN equals VCM,
+* whatever their difference, because each pair is odd about its balance.
+XTA    taila  pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
+XTB    tailb  pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
+XSA    dsa    AP     taila  taila  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long, for a wider linear range
+XSAR   dsr    VCM    taila  taila  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSB    dsa    AN     tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSBR   dsr    VCM    tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* Both mirrors divide by about 15, so the integrator needs only 2 pF.
+XDA    dsa    dsa    VSS    VSS    sky130_fd_pr__nfet_01v8     w=15   l=4   ad=4.35  as=4.35  pd=30.58 ps=30.58
+XDR    dsr    dsr    VSS    VSS    sky130_fd_pr__nfet_01v8     w=15   l=4   ad=4.35  as=4.35  pd=30.58 ps=30.58
+XOA    sum    dsa    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XOR    turn   dsr    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTD    turn   turn   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTO    sum    turn   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Integrator capacitors
+* ------------------------------------------------------------------------------
+
+* Cf of 2 pF integrates the transconductor's current. Ci of 3 pF from each
+* electrode plate adds a flat gain Ci/Cf above the zero.
+XCF1   sum    RLD    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCF2   sum    RLD    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCF3   sum    RLD    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCF4   sum    RLD    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIA1  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIA2  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIA3  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIA4  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIA5  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIA6  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIB1  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIB2  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIB3  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIB4  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIB5  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIB6  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* ------------------------------------------------------------------------------
+* Amplifier input stage
+* ------------------------------------------------------------------------------
+
+XTI    taili  pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
+XIN    mir    sum    taili  taili  sky130_fd_pr__pfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ weak inversion, most gm
+XIP    gn     VCM    taili  taili  sky130_fd_pr__pfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XML    mir    mir    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMR    gn     mir    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Class-AB output
+* ------------------------------------------------------------------------------
+
+* floating control between gp and gn
+XCT    gp     pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
+XCB    gn     nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 nA
+XFP    gn     vbp    gp     VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XFN    gp     vbn    gn     VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* translinear stacks, each at 50 nA with two floating-device replicas
+XBP1   rp     rp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ half of XOP
+XBP2   vbp    vbp    rp     VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XBP3   vbp    vbp    rp     VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XBPS   vbp    nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 nA
+XBNS   vbn    pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
+XBN2   vbn    vbn    rn     VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XBN3   vbn    vbn    rn     VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XBN1   rn     rn     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ half of XON
+
+* output pair, 100 nA quiescent
+XOP    RLD    gp     lp     VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XON    RLD    gn     ln     VSS    sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* Current limits. Each limiter sits in deep triode while the output carries
+* mains current and saturates at a few microamps into a short, so RLD stays
+* within the patient auxiliary current with the loop pushing it to a rail.
+XLP    lp     pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=40   l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
+XLN    ln     nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=40   l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
+
+* Miller compensation
+XCCN   gn     RLD    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCCP   gp     RLD    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* ------------------------------------------------------------------------------
+* Follow and enable
+* ------------------------------------------------------------------------------
+
+* FOLLOW shorts Cf, so RLD follows VCM and the integrator starts from there
+XFWN   RLD    FOLLOW   sum  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XFWP   RLD    FOLLOW_B sum  VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* EN low cuts IBP, turns every mirror and both output devices off and parks sum
+XEN1   pref   EN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XEN2   IBP    EN_B   pref   VDD    sky130_fd_pr__pfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XEN3   nref   EN_B   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XEN4   gp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XEN5   gn     EN_B   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XEN6   sum    EN_B   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* wire load estimate
+cwsum  sum    VSS    20f
+cwgn   gn     VSS    10f
+cwgp   gp     VSS    10f
+cwrld  RLD    VSS    50f
+cwap   AP     VSS    20f
+cwan   AN     VSS    20f
+
 .ends rld
