@@ -17,7 +17,7 @@ XR5    pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0
 
 * NMOS reference
 XSNR   nref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
-XNR    nref   nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XNR    nref   nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Common-mode transconductor
@@ -33,13 +33,19 @@ XSAR   dsr    VCM    taila  taila  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0
 XSB    dsa    AN     tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
 XSBR   dsr    VCM    tailb  tailb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* Both mirrors divide by about 15, so the integrator needs only 2 pF.
-XDA    dsa    dsa    VSS    VSS    sky130_fd_pr__nfet_01v8     w=15   l=4   ad=4.35  as=4.35  pd=30.58 ps=30.58
-XDR    dsr    dsr    VSS    VSS    sky130_fd_pr__nfet_01v8     w=15   l=4   ad=4.35  as=4.35  pd=30.58 ps=30.58
-XOA    sum    dsa    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
-XOR    turn   dsr    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTD    turn   turn   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTO    sum    turn   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Both mirrors divide by about 11, so the integrator needs only 2 pF. Their
+* outputs are cascoded, with gates on VCM and vbp, so that each output runs at
+* its diode's drain voltage. Without the cascodes the drain voltages differed
+* by 0.75 V and the mean electrode sat 15 mV below VCM.
+XDA    dsa    dsa    VSS    VSS    sky130_fd_pr__nfet_01v8     w=11   l=8   ad=3.19  as=3.19  pd=22.58 ps=22.58
+XDR    dsr    dsr    VSS    VSS    sky130_fd_pr__nfet_01v8     w=11   l=8   ad=3.19  as=3.19  pd=22.58 ps=22.58
+XOA    csa    dsa    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XOR    csr    dsr    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XOAC   sum    VCM    csa    VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XORC   turn   VCM    csr    VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTD    turn   turn   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTO    cto    turn   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTOC   sum    vbp    cto    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Integrator capacitors
@@ -71,8 +77,8 @@ XCIB6  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XTI    taili  pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
 XIN    mir    sum    taili  taili  sky130_fd_pr__pfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ weak inversion, most gm
 XIP    gn     VCM    taili  taili  sky130_fd_pr__pfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
-XML    mir    mir    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMR    gn     mir    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XML    mir    mir    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMR    gn     mir    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Class-AB output
@@ -80,7 +86,7 @@ XMR    gn     mir    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0
 
 * floating control between gp and gn
 XCT    gp     pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
-XCB    gn     nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 nA
+XCB    gn     nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 nA
 XFP    gn     vbp    gp     VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 XFN    gp     vbn    gn     VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
@@ -88,7 +94,7 @@ XFN    gp     vbn    gn     VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0
 XBP1   rp     rp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ half of XOP
 XBP2   vbp    vbp    rp     VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 XBP3   vbp    vbp    rp     VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-XBPS   vbp    nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 nA
+XBPS   vbp    nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 nA
 XBNS   vbn    pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 nA
 XBN2   vbn    vbn    rn     VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 XBN3   vbn    vbn    rn     VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -101,8 +107,9 @@ XON    RLD    gn     ln     VSS    sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0
 * Current limits. Each limiter sits in deep triode while the output carries
 * mains current and saturates at a few microamps into a short, so RLD stays
 * within the patient auxiliary current with the loop pushing it to a rail.
-XLP    lp     pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=40   l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
-XLN    ln     nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=40   l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
+XLP1   lp     pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=40   l=1   ad=11.6  as=11.6  pd=80.58 ps=80.58  $ two halves, 4 uA at tt
+XLP2   lp     pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=40   l=1   ad=11.6  as=11.6  pd=80.58 ps=80.58
+XLN    ln     nref   VSS    VSS    sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 5 uA at tt
 
 * Miller compensation
 XCCN   gn     RLD    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
