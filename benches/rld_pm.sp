@@ -22,14 +22,18 @@ vtn  tn   0 0.9
 xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
 xb   ep en body 0 body rs={rs} cbody={cbody}
 
-* A voltage injection between the pin and the body is accurate here, because
-* the drive's output impedance (tens of kOhm at crossover) is small against
-* the 390 kOhm to 1 MOhm of the series resistor that loads it.
-vinj rld body dc 0 ac 1
+* The loop is opened at the pin. The drive's output impedance (about 40 kOhm
+* at tt) is a tenth of the 441 kOhm load of the smallest series resistor and
+* its electrode, so a voltage injection alone overstates the margin by up to
+* 6 degrees there. The deck therefore injects a voltage and then a current at
+* the same point and combines them (Middlebrook's method, in Tian's form).
+.param vac=1 iac=0
+vinj rld body dc 0 ac {vac}
+iinj 0    body dc 0 ac {iac}
 
 .control
 set num_threads=1
-save v(rld) v(body) v(xf.xd.vcm)
+save v(rld) v(body) i(vinj) v(xf.xd.vcm)
 set wr_singlescale
 set wr_vecnames
 
@@ -45,6 +49,7 @@ let cases_cb[1] = 100e-12
 let cases_cb[2] = 400e-12
 let cases_cb[3] = 100e-12
 let pm_all = vector(4)
+let pmv_all = vector(4)
 let g50_all = vector(4)
 let fc_all = vector(4)
 let index = 0
@@ -57,10 +62,26 @@ while index < 4
   op
   let vcm_v = v(xf.xd.vcm)
   print vcm_v
+  alterparam vac = 1
+  alterparam iac = 0
+  reset
   ac dec 40 1 1meg
-  let loop = -v(rld)/v(body)
+  let voltage_loop = -v(rld)/v(body)
+  set voltage_plot = "$curplot"
+  alterparam vac = 0
+  alterparam iac = 1
+  reset
+  ac dec 40 1 1meg
+  let current_loop = -i(vinj)/(i(vinj) + 1)
+  let tv = {$voltage_plot}.voltage_loop
+  let loop = (tv*current_loop - 1)/(tv + current_loop + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  let tv_db = db(tv)
+  let tv_deg = 180/pi*cph(tv)
+  meas ac fv_hz when tv_db=0 fall=last
+  meas ac phase_v_deg find tv_deg at=fv_hz
+  let pmv_all[index] = 180 + phase_v_deg
   meas ac fc_hz when loop_db=0 fall=last
   meas ac phase_deg find loop_deg at=fc_hz
   meas ac g50_db find loop_db at=50
@@ -89,8 +110,9 @@ let gain50_4_db = g50_all[3]
 print pm_1 pm_2 pm_3 pm_4
 print fc_1_hz fc_2_hz fc_3_hz fc_4_hz
 print gain50_1_db gain50_2_db gain50_3_db gain50_4_db
+let pm_voltage_deg = vecmin(pmv_all)
 let pm_deg = vecmin(pm_all)
 let gain50_db = vecmin(g50_all)
-print pm_deg gain50_db
+print pm_voltage_deg pm_deg gain50_db
 .endc
 .end

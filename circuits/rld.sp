@@ -51,7 +51,7 @@ XTOC   sum    vbp    cto    VDD    sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0
 * Integrator capacitors
 * ------------------------------------------------------------------------------
 
-* Cf of 2 pF integrates the transconductor's current. Ci of 3 pF from each
+* Cf of 2 pF integrates the transconductor's current. Ci of 4 pF from each
 * electrode plate adds a flat gain Ci/Cf above the zero.
 XCF1   sum    RLD    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCF2   sum    RLD    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -63,12 +63,16 @@ XCIA3  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIA4  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIA5  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIA6  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIA7  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIA8  sum    AP     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIB1  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIB2  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIB3  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIB4  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIB5  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIB6  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIB7  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCIB8  sum    AN     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ------------------------------------------------------------------------------
 * Amplifier input stage
