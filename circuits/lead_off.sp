@@ -36,12 +36,15 @@ xup4   up4    pref up3    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8     ad=0.29 a
 xup5   up5    pref up4    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
 xup6   INP    pref up5    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdn1   INN    nref dn5    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn2   dn5    nref dn4    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn3   dn4    nref dn3    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn4   dn3    nref dn2    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn5   dn2    nref dn1    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn6   dn1    nref VSS    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The NMOS side takes one unit more, since its mirror from pref gives 7% to
+* 12% more current than the PMOS side.
+xdn1   INN    nref dn6    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn2   dn6    nref dn5    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn3   dn5    nref dn4    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn4   dn4    nref dn3    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn5   dn3    nref dn2    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn6   dn2    nref dn1    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn7   dn1    nref VSS    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * INP comparator
