@@ -13,7 +13,7 @@ xpr1   pref   pref VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8     ad=0.29 a
 xpr2   pref   pref VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr3   pref   pref VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr4   pref   pref VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsw   pref   EN_B IBP    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt for headroom at ss 1.62 V
+xpsw   pref   EN_B IBP    VDD  sky130_fd_pr__pfet_01v8     w=2 l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ not lvt, which leaks 35 nA when off at ff 70 C
 xpnb   nref   pref VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnref  nref   nref VSS    VSS  sky130_fd_pr__nfet_01v8     w=1 l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
