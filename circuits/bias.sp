@@ -134,7 +134,8 @@ xms3   pgate start VSS VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 * EN low turns every PMOS mirror off through pgate and holds start and
 * sinkgate low. The start-up pull-up gets a series switch, because with ngate
 * low it would otherwise pull start up against xmen3 for the whole shutdown.
-xmen1  pgate    EN   VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xmen1 is drawn as a mirror finger, which fits its row and widens no column.
+xmen1  pgate    EN   VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ off leakage 1e-4 of the branch
 xmen2  sup      EN_B VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ in the start-up row
 xmen3  start    EN_B VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ beside xms2
 xmen4  sinkgate EN_B VSS VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ in the sink row

@@ -824,14 +824,19 @@ def cmfb():
 # bias
 # ------------------------------------------------------------------------------
 
-BIAS_NETS    = ["VSS", "VDD", "VCM", "IBP_OTA", "IBN_OTA", "IBP_CMFB", "IBP_REL", "emitter1", "emitter8",
-                "ngate", "pgate", "rtop", "sinkgate", "start", "vstring26"]
-BIAS_PORTS   = ("VCM", "IBP_OTA", "IBN_OTA", "IBP_CMFB", "IBP_REL", "VDD", "VSS")
+BIAS_NETS    = ["VSS", "VDD", "VCM", "IBP_OTA", "IBN_OTA", "IBP_CMFB", "IBP_REL", "IBP_RLD", "IBP_LO",
+                "EN", "EN_B", "emitter1", "emitter8", "ngate", "pgate", "rtop", "sinkgate", "start", "sup",
+                "lo1", "lo2", "lo3", "vstring26"]
+BIAS_PORTS   = ("VCM", "IBP_OTA", "IBN_OTA", "IBP_CMFB", "IBP_REL", "IBP_RLD", "IBP_LO", "EN", "EN_B", "VDD", "VSS")
 BIAS_ROW_GAP = 1.5
 LEFT_Y       = 4.5   # first row left of the resistors, clear of their bottom channel
 
 MIRROR    = {"xmp1": "ngate", "xmp2": "pgate", "xmp3": "VCM", "xmp4": "IBN_OTA", "xmp5": "sinkgate"}
-PMOS_PLAN = [("xmp4", "xmp1", "xmp2", "xmp3"), ("xmp3", "xmp5", "xmp4")]
+PMOS_PLAN = [("xmp4", "xmp1", "xmp2", "xmp3"), ("xmp3", "xmp5", "xmp4", "xmen1")]
+
+# The enable's pull-up on pgate is a mirror finger with its gate on EN, which
+# evens the two rows and keeps the start-up column narrow.
+ENABLE = {"xmen1": ("EN", "pgate")}
 
 # resistor string with the PTAT pair in the middle
 BIAS_RES_W  = 0.69
@@ -938,7 +943,8 @@ def bias():
     for plan in PMOS_PLAN:
         fingers = dummy("VDD")
         for device in plan:
-            fingers += units(device, "pgate", MIRROR[device], "VDD")
+            gate, drain = ENABLE.get(device, ("pgate", MIRROR.get(device)))
+            fingers += units(device, gate, drain, "VDD")
         pmos_rows.append(orient(fingers + dummy("VDD")))
 
     # NMOS pair
@@ -947,17 +953,25 @@ def bias():
             + units("xmn2", "ngate", "pgate", "rtop")
             + dummy("VSS"))
 
-    # sinks, the single fingers meeting at a diffusion break
-    sinks = (dummy("VSS")
-             + units("xmn4", "sinkgate", "IBP_OTA", "VSS", 2)
-             + units("xmn3", "sinkgate", "sinkgate", "VSS")
-             + [flipped(Finger("xmn6", "sinkgate", "IBP_REL", "VSS"))]
-             + units("xmn5", "sinkgate", "IBP_CMFB", "VSS")
-             + dummy("VSS"))
+    # sinks, the enable beside the reference and the lead-off chain last
+    sinks = orient(dummy("VSS")
+                   + units("xmn4", "sinkgate", "IBP_OTA", "VSS", 2)
+                   + units("xmn3", "sinkgate", "sinkgate", "VSS")
+                   + units("xmen4", "EN_B", "sinkgate", "VSS")
+                   + units("xmn5", "sinkgate", "IBP_CMFB", "VSS")
+                   + units("xmn6", "sinkgate", "IBP_REL", "VSS")
+                   + units("xmn7", "sinkgate", "IBP_RLD", "VSS")
+                   + units("xmn8a", "sinkgate", "IBP_LO", "lo1")
+                   + units("xmn8b", "sinkgate", "lo1", "lo2")
+                   + units("xmn8c", "sinkgate", "lo2", "lo3")
+                   + units("xmn8d", "sinkgate", "lo3", "VSS")
+                   + dummy("VSS"))
 
-    # start-up
-    pull_up = dummy("VDD") + units("xms1", "ngate", "start", "VDD") + dummy("VDD")
-    release = dummy("VSS") + units("xms2", "ngate", "start", "VSS") + dummy("VSS")
+    # start-up, each enable switch sharing a strip with the device it gates
+    pull_up = orient(dummy("VDD") + units("xmen2", "EN_B", "sup", "VDD") + units("xms1", "ngate", "start", "sup")
+                     + dummy("VDD"))
+    release = orient(dummy("VSS") + units("xms2", "ngate", "start", "VSS") + units("xmen3", "EN_B", "start", "VSS")
+                     + dummy("VSS"))
     kick = dummy("VSS") + units("xms3", "start", "pgate", "VSS") + dummy("VSS")
 
     # x plan: start-up rows and PNPs left of the resistors, mirror rows above,
