@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic" / "test_control_tb.sv"
 RTL = ROOT / "rtl" / "test_control.sv"
 
-OUTPUTS = 14
-VECTORS = 32
-RESET_VECTORS = 81
+OUTPUTS = 23
+VECTORS = 512
+RESET_VECTORS = 6561
 KEYS = ("vectors", "checks", "failures", "reset_vectors", "reset_checks", "reset_unknowns", "reset_wrong")
 
 

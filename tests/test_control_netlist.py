@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "test_control.sp"
 SCRIPT = ROOT / "scripts" / "netlist_to_spice.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PORTS = ("RST_N FR TEST ATB_SEL1 ATB_SEL0 EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B RESTORE RESTORE_B "
-         "ATB_OUT ATB_OUT_B ATB_VCM ATB_VCM_B VDD VSS")
+PORTS = ("RST_N SDN FR TEST RLD_EN ATB_SEL1 ATB_SEL0 LO_P LO_N EL EL_B CM CM_B INJ INJ_B INJCM INJCM_B "
+         "RESTORE RESTORE_B ATB_OUT ATB_OUT_B ATB_VCM ATB_VCM_B BIAS_EN BIAS_EN_B RLD_ON RLD_ON_B "
+         "RLD_FOLLOW RLD_FOLLOW_B LO_ON LO_ON_B LOD VDD VSS")
 
 
 def instances():
@@ -40,7 +41,8 @@ def test_banner_says_generated_and_no_kit_cell_is_copied():
 
 
 def test_every_output_is_driven_by_drive_2_or_more():
-    outputs = PORTS.split()[5:-2]
+    ports = PORTS.split()
+    outputs = ports[ports.index("EL"):-2]
     for port in outputs:
         drivers = [words for words in instances() if words[-2] == port]
         assert len(drivers) == 1, port
