@@ -20,7 +20,7 @@ Maplead bias start-up testbench
 vsupply  supply   0    pwl(0 0 {tramp} {vdd})
 rsupply  supply   vdd  1
 
-* device under test, its OTA current read in the IBN wire
+* device under test, enabled, its OTA current read in the IBN wire
 xbias    vcm  ibp_ota  ibn_ota  ibp_cmfb  ibp_rel  ibp_rld  ibp_lo  vdd  0  vdd  0  bias
 vibn     ibn_ota  ibn_load  0
 
@@ -29,6 +29,10 @@ xota     vcm  vcm  outp  outn  cmc  ibp_ota  ibn_load  vdd  0  ota
 xcmfb    outp outn vcm   cmc   ibp_cmfb  vdd  0  cmfb
 clp      outp 0  10p
 cln      outn 0  10p
+
+* rld and lead_off current references, as their cells present them
+xrldref  ibp_rld  ibp_rld  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloref   ibp_lo   ibp_lo   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * restore release held in restore, as under reset at power-up
 xrel     vdd  0  restore_gate  nbias_rel  vcm  ibp_rel  vdd  0  restore_ramp
