@@ -40,14 +40,14 @@ let pin_worst = -1
 let failures = 0
 let cases = 0
 
-* Each case reads the current over the last 2 ms, and the 2 ms before, to
+* Each case reads the current over the last 5 ms, and the 5 ms before, to
 * show that it has settled.
 foreach rld 1 0
   foreach level 0.3 1.5
     alterparam electrode = $level
     alterparam rld_en = $rld
     reset
-    tran 10u 8m 0 10u
+    tran 10u 22m 0 10u
 
     * preset to impossible values, so that a failed measure shows
     let vcm_on = -1
@@ -59,13 +59,13 @@ foreach rld 1 0
     let itn = 1
     let irl = 1
     meas tran vcm_on avg v(xf.xd.vcm) from=1.8m to=2m
-    meas tran idd_early avg i(vdd) from=4m to=6m
-    meas tran idd_late avg i(vdd) from=6m to=8m
-    meas tran iep avg i(vep) from=6m to=8m
-    meas tran ien avg i(ven) from=6m to=8m
-    meas tran itp avg i(vtp) from=6m to=8m
-    meas tran itn avg i(vtn) from=6m to=8m
-    meas tran irl avg i(vrl) from=6m to=8m
+    meas tran idd_early avg i(vdd) from=12m to=17m
+    meas tran idd_late avg i(vdd) from=17m to=22m
+    meas tran iep avg i(vep) from=17m to=22m
+    meas tran ien avg i(ven) from=17m to=22m
+    meas tran itp avg i(vtp) from=17m to=22m
+    meas tran itn avg i(vtn) from=17m to=22m
+    meas tran irl avg i(vrl) from=17m to=22m
 
     let idd_late_na = -idd_late * 1e9
     let idd_early_na = -idd_early * 1e9

@@ -8,7 +8,6 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
 .param vdd=1.8
-.param wake=3m
 
 * supplies, ramped
 vdd  vdd 0 pwl(0 0 100u {vdd})
@@ -20,10 +19,10 @@ ven  en 0 sin(0.9 -0.25m 100)
 vtp  tp 0 0.9
 vtn  tn 0 0.9
 
-* pins: reset to 0.15 ms, shutdown to the wake, FR for 2 ms after it
+* pins: reset to 0.15 ms, shutdown to the wake at 3 ms, FR for 2 ms after it
 vrst rstn 0 pwl(0 0 150u 0 151u {vdd})
-vsdn sdn  0 pwl(0 {vdd} {wake} {vdd} {wake + 1u} 0)
-vfr  fr   0 pwl(0 0 {wake - 100u} 0 {wake - 99u} {vdd} {wake + 2m} {vdd} {wake + 2.001m} 0)
+vsdn sdn  0 pwl(0 {vdd} 3m {vdd} 3.001m 0)
+vfr  fr   0 pwl(0 0 2.9m 0 2.901m {vdd} 5m {vdd} 5.001m 0)
 vtst tst  0 0
 vs1  s1   0 0
 vs0  s0   0 0
@@ -33,11 +32,10 @@ xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn sdn vio rld lod vdd vio 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(ep) v(en) i(vdd) v(xf.xd.vcm)
+let woke = 0
 tran 10u 33m 0 10u
 
 * shutdown reached before the wake, bias back after it
-let vcm_sdn_v = 1
-let vcm_v = -1
 meas tran vcm_sdn_v avg v(xf.xd.vcm) from=2.5m to=3m
 meas tran vcm_v avg v(xf.xd.vcm) from=13m to=33m
 meas tran idd_sdn avg i(vdd) from=2.5m to=3m
@@ -45,6 +43,15 @@ meas tran idd avg i(vdd) from=13m to=33m
 let idd_sdn_na = -idd_sdn * 1e9
 let idd_ua = -idd * 1e6
 echo "before the wake: VCM $&vcm_sdn_v V, IDD $&idd_sdn_na nA; after it: VCM $&vcm_v V, IDD $&idd_ua uA"
+if vcm_sdn_v < 0.1 & vcm_v > 0.55
+  let woke = 1
+end
+
+* VCM within 2% of its final value after the wake
+let vcm_error = abs(v(xf.xd.vcm) - vcm_v) - 0.02 * vcm_v
+meas tran vcm_settled WHEN vcm_error=0 CROSS=LAST
+let vcm_wake_us = (vcm_settled - 3m) * 1e6
+echo "vcm_wake_us = $&vcm_wake_us"
 
 * gain over the two periods from 10 ms after the wake
 linearize v(outp) v(outn) v(ep) v(en)
@@ -57,11 +64,11 @@ let vout   = vout - mean(vout*window)/mean(window)
 let vin    = vin - mean(vin*window)/mean(window)
 let gain   = 10*log10((mean(vout*sine*window)^2 + mean(vout*cosine*window)^2)/(mean(vin*sine*window)^2 + mean(vin*cosine*window)^2))
 
-if vcm_sdn_v > 0.1 | vcm_v < 0.55
+if woke > 0
+  echo "gain_db = $&gain"
+else
   echo "the front end was not in shutdown before the wake, or its bias did not start after it"
   echo "gain_db = failed"
-else
-  echo "gain_db = $&gain"
 end
 .endc
 .end
