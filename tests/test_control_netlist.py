@@ -41,7 +41,8 @@ def test_banner_says_generated_and_no_kit_cell_is_copied():
 
 
 def test_every_output_is_driven_by_drive_2_or_more():
-    outputs = PORTS.split()[9:-2]
+    ports = PORTS.split()
+    outputs = ports[ports.index("EL"):-2]
     for port in outputs:
         drivers = [words for words in instances() if words[-2] == port]
         assert len(drivers) == 1, port
