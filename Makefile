@@ -81,8 +81,9 @@ layout-plot: layout
 PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_JOBS    ?= 3
 PLOT_RUNS    := $(foreach bench,ac noise model,$(addprefix plot-run-$(bench)-,$(PLOT_CORNERS)))
+RLD_RUNS     := $(addprefix plot-run-rld_pm-,$(PLOT_CORNERS))
 
-.PHONY: plots thd-sweep figures $(PLOT_RUNS)
+.PHONY: plots rld-plot thd-sweep figures $(PLOT_RUNS) $(RLD_RUNS)
 
 # gain, noise density and THD against amplitude at three corners, outside
 # CI, with matplotlib
@@ -91,6 +92,11 @@ plots: layout model $(VENV)/plots-ready
 	$(PYTHON) doc/gain.py --out doc/gain.png $(foreach corner,$(PLOT_CORNERS),build/plots/ac_$(corner)/spec/ac/$(corner))
 	$(PYTHON) doc/noise.py --out doc/noise.png $(foreach corner,$(PLOT_CORNERS),build/plots/noise_$(corner)/spec/noise/$(corner))
 	$(PYTHON) doc/thd.py --out doc/thd.png $(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
+
+# RLD loop gain and phase, worst body case at three corners, outside CI
+rld-plot: layout model $(VENV)/plots-ready
+	$(MAKE) --no-print-directory -j $(PLOT_JOBS) $(RLD_RUNS)
+	$(PYTHON) doc/rld_loop.py --out doc/rld_loop.png $(foreach corner,$(PLOT_CORNERS),build/plots/rld_pm_$(corner)/spec/rld_pm/$(corner))
 
 # the datasheet's table of every row at three corners, from the run folders
 # of one `make test`; RUN names that run in the file's header
@@ -104,7 +110,7 @@ thd-sweep: layout model $(VENV)/plots-ready
 	$(PYTHON) doc/thd.py --out doc/thd.png $(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
 
 # Each run is held to one ngspice at a time, so PLOT_JOBS bounds the total.
-$(PLOT_RUNS): plot-run-%:
+$(PLOT_RUNS) $(RLD_RUNS): plot-run-%:
 	$(SIGNOFF) sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) -j 1 --out build/plots/$(subst -,_,$*)
 
 # ------------------------------------------------------------------------------

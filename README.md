@@ -254,6 +254,7 @@ targets outside CI, with their results recorded in doc/notes:
 | `make layout-plot` | renders doc/core_layout.png |
 | `make model` | compiles model/maplead.va into build/model/maplead.osdi |
 | `make plots` | gain, input noise density and THD against amplitude at three corners (doc/gain.png, doc/noise.png, doc/thd.png) |
+| `make rld-plot` | RLD loop gain and phase of the worst body case at three corners (doc/rld_loop.png) |
 | `make thd-sweep` | THD against amplitude alone, from the model at three corners |
 | `make figures RUN="..."` | the datasheet's table of every row at three corners (doc/datasheet_figures.rst), from the run folders of the last `make test` |
 | `make mismatch` | 300 fixed seeds at tt of benches cmrr (schematic) and offset |
