@@ -2,9 +2,8 @@
 * ------------------------------------------------------------------------------
 * lod_detect.sp : each electrode opened in turn at 20 ms
 * ------------------------------------------------------------------------------
-* The body's RLD terminal is held at the circuit's own VCM through the series
-* resistor while the rld cell is a placeholder. To drive it from the pin, put
-* rld in place of vcm_body on the body line.
+* RLD drives the body, so an open electrode also pushes the loop towards a
+* rail, as it will in use.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
@@ -15,10 +14,11 @@
 vdd  vdd 0 pwl(0 0 100u {vdd})
 vio  vio 0 pwl(0 0 100u {vdd})
 
-* pins: reset held for 2.5 ms, then normal mode with the modes on
+* pins: reset held for 2.5 ms, FR for 2 ms after it, then normal mode with
+* the modes on
 vrst rstn 0 pwl(0 0 2.5m 0 2.501m {vdd})
 vtst tst  0 0
-vfr  fr   0 0
+vfr  fr   0 pwl(0 {vdd} 4.5m {vdd} 4.501m 0)
 vs1  s1   0 0
 vs0  s0   0 0
 vtp  tp   0 0.9
@@ -26,9 +26,8 @@ vtn  tn   0 0.9
 
 xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
 
-* body, RLD replaced by VCM
-xb   bep ben vcm_body 0 body rs=1meg
-ercm vcm_body 0 xf.xd.vcm 0 1
+* body driven by RLD
+xb   bep ben rld 0 body rs=1meg
 
 * leads, the chosen one cut at topen
 rlp  bep ep r='1 + open_p * 1e12 * (time > topen)'
@@ -49,7 +48,7 @@ foreach side 1 0
   tran 20u 130m 0 50u
 
   meas tran vcm_v avg v(xf.xd.vcm) from=15m to=19m
-  meas tran lod_before max v(lod) from=3m to=20m
+  meas tran lod_before max v(lod) from=4.5m to=20m
   let tlod = -1
   meas tran tlod when v(lod)=0.9 rise=1 from=20m
   if vcm_v < 0.55 | lod_before > 0.9 | tlod < 0

@@ -1,12 +1,11 @@
 * Maplead lod_false: false leads-off flags with 2 MOhm electrodes
 * ------------------------------------------------------------------------------
-* lod_false.sp : both electrodes at VCM - 0.3 V, VCM and VCM + 0.3 V
+* lod_false.sp : electrodes at VCM - 0.3 V, VCM and VCM + 0.3 V
 * ------------------------------------------------------------------------------
-* The body's RLD terminal is held at the circuit's own VCM through the series
-* resistor while the rld cell is a placeholder. To drive it from the pin, put
-* rld in place of vcm_body on the body line. Each case runs 500 ms from
+* RLD holds the mean electrode at VCM, so opposite half-cell sources set the
+* electrodes at VCM - 0.3 V and VCM + 0.3 V. Each case runs 500 ms from
 * power-up, five times the 94 ms of an electrode, and counts as a flag if LOD
-* is ever set.
+* is set at any time after FR is released.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
@@ -17,10 +16,11 @@
 vdd  vdd 0 pwl(0 0 100u {vdd})
 vio  vio 0 pwl(0 0 100u {vdd})
 
-* pins: reset held for 2.5 ms, then normal mode with the modes on
+* pins: reset held for 2.5 ms, FR for 2 ms after it, then normal mode with
+* the modes on
 vrst rstn 0 pwl(0 0 2.5m 0 2.501m {vdd})
 vtst tst  0 0
-vfr  fr   0 0
+vfr  fr   0 pwl(0 {vdd} 4.5m {vdd} 4.501m 0)
 vs1  s1   0 0
 vs0  s0   0 0
 vtp  tp   0 0.9
@@ -28,9 +28,8 @@ vtn  tn   0 0.9
 
 xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
 
-* body, RLD replaced by VCM
-xb   ep en vcm_body 0 body rs=1meg rep=2meg ren=2meg hcp={halfcell} hcn={halfcell}
-ercm vcm_body 0 xf.xd.vcm 0 1
+* body driven by RLD
+xb   ep en rld 0 body rs=1meg rep=2meg ren=2meg hcp={halfcell} hcn={-halfcell}
 
 .control
 set num_threads=1
@@ -40,15 +39,15 @@ let cases = 0
 let inp_high = 0
 let inn_low = 10
 
-* the half-cell source sits between body and electrode, so +0.3 puts the
-* electrode 0.3 V below VCM
+* the half-cell source sits between body and electrode, so +0.3 puts INP
+* 0.3 V below VCM and INN 0.3 V above it
 foreach offset 0.3 0 -0.3
   alterparam halfcell=$offset
   reset
   tran 50u 500m 0 200u
 
   meas tran vcm_v avg v(xf.xd.vcm) from=490m to=500m
-  meas tran lod_max max v(lod) from=0 to=500m
+  meas tran lod_max max v(lod) from=4.5m to=500m
   meas tran inp_v avg v(xf.inp) from=490m to=500m
   meas tran inn_v avg v(xf.inn) from=490m to=500m
   if vcm_v > 0.55

@@ -2,10 +2,8 @@
 * ------------------------------------------------------------------------------
 * lod_step.sp : operating points with each electrode at 51k and 251k
 * ------------------------------------------------------------------------------
-* The body's RLD terminal is held at the circuit's own VCM through the series
-* resistor while the rld cell is a placeholder. To drive it from the pin, put
-* rld in place of vcm_body on the body line. The step is the change of
-* INP - INN at the pins, which the AC coupling passes only at its lower corner.
+* The step is the change of INP - INN at the pins, which the AC coupling
+* passes only at its lower corner.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
@@ -24,9 +22,8 @@ vtn  tn   0 0.9
 
 xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
 
-* body, RLD replaced by VCM
-xb   bep ben vcm_body 0 body rs=1meg
-ercm vcm_body 0 xf.xd.vcm 0 1
+* body driven by RLD
+xb   bep ben rld 0 body rs=1meg
 
 * added electrode resistance, 1 Ohm or 200 kOhm
 rsp  bep ep 1

@@ -52,6 +52,7 @@ let pm_all = vector(4)
 let pmv_all = vector(4)
 let g50_all = vector(4)
 let fc_all = vector(4)
+let failures = 0
 let index = 0
 while index < 4
   let rs_value = cases_rs[index]
@@ -79,12 +80,21 @@ while index < 4
   let loop_deg = 180/pi*cph(loop)
   let tv_db = db(tv)
   let tv_deg = 180/pi*cph(tv)
+  * preset to impossible values, since a failed meas keeps the last case's
+  let fv_hz = -1
+  let phase_v_deg = 999
+  let fc_hz = -1
+  let phase_deg = 999
+  let g50_db = -999
   meas ac fv_hz when tv_db=0 fall=last
   meas ac phase_v_deg find tv_deg at=fv_hz
   let pmv_all[index] = 180 + phase_v_deg
   meas ac fc_hz when loop_db=0 fall=last
   meas ac phase_deg find loop_deg at=fc_hz
   meas ac g50_db find loop_db at=50
+  if fv_hz < 0 | phase_v_deg > 180 | fc_hz < 0 | phase_deg > 180 | g50_db < -900
+    let failures = failures + 1
+  end
   let pm_all[index] = 180 + phase_deg
   let g50_all[index] = g50_db
   let fc_all[index] = fc_hz
@@ -110,9 +120,15 @@ let gain50_4_db = g50_all[3]
 print pm_1 pm_2 pm_3 pm_4
 print fc_1_hz fc_2_hz fc_3_hz fc_4_hz
 print gain50_1_db gain50_2_db gain50_3_db gain50_4_db
-let pm_voltage_deg = vecmin(pmv_all)
-let pm_deg = vecmin(pm_all)
-let gain50_db = vecmin(g50_all)
-print pm_voltage_deg pm_deg gain50_db
+if failures > 0
+  echo "a crossing or the 50 Hz gain was not found in $&failures body cases"
+  echo "pm_deg = failed"
+  echo "gain50_db = failed"
+else
+  let pm_voltage_deg = vecmin(pmv_all)
+  let pm_deg = vecmin(pm_all)
+  let gain50_db = vecmin(g50_all)
+  print pm_voltage_deg pm_deg gain50_db
+end
 .endc
 .end

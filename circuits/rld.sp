@@ -127,13 +127,15 @@ XCCP   gp     RLD    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XFWN   RLD    FOLLOW   sum  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XFWP   RLD    FOLLOW_B sum  VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* EN low cuts IBP, turns every mirror and both output devices off and parks sum
+* EN low cuts IBP, turns every mirror and both output devices off and parks
+* sum at VCM. The amplifier then starts balanced at enable, and RLD integrates
+* from where the body left it instead of running to VDD first.
 XEN1   pref   EN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XEN2   IBP    EN_B   pref   VDD    sky130_fd_pr__pfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XEN3   nref   EN_B   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XEN4   gp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XEN5   gn     EN_B   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XEN6   sum    EN_B   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XEN6   sum    EN_B   VCM    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * wire load estimate
 cwsum  sum    VSS    20f
