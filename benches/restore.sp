@@ -31,7 +31,9 @@ vfr  fr   0 pwl(0 0 2.5m 0 2.501m {vdd} 5m {vdd} 5.001m 0 6m 0 6.001m {vdd} {rel
 vs1  s1   0 0
 vs0  s0   0 0
 
-xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
+* Electrodes held by sources are a body that the user biases, so RLD_EN is 0
+* and the electrodes may sit anywhere in 0.3 V to 1.5 V.
+xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 0   rld lod vdd vio 0 fixture
 
 .control
 set num_threads=1

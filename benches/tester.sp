@@ -38,7 +38,8 @@ vfr  fr   0 pwl(0 0 {t_test + 1u} 0 {t_test + 2u} {vdd} {t_bus} {vdd} {t_bus + 1
 vs1  s1   0 0
 vs0  s0   0 pwl(0 0 {t_bus + 1u} 0 {t_bus + 2u} {vdd})
 
-xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 vio rld lod vdd vio 0 fixture
+* A tester holds no body, so RLD_EN is 0.
+xf   ep en tp tn tst fr s1 s0 rstn outp outn atbp atbn 0 0   rld lod vdd vio 0 fixture
 
 .control
 set num_threads=1

@@ -28,6 +28,12 @@ electrodes are disconnected and a tone enters through 5 pF injection
 capacitors, and a transmission-gate mux carries the outputs to an analog test
 bus. A combinational decoder of sky130_fd_sc_hd cells drives every switch.
 
+Three modes complete the front end (section 9). A right-leg drive holds the
+mean electrode voltage at VCM and returns the mains common mode to the body
+through RLD. DC leads-off detection pulls each input apart with a current of
+about 3 nA and sets LOD when an electrode opens. SDN shuts the whole IP down
+to a few nA.
+
 The block diagram below shows one half of the signal path. The other half is
 its mirror image, with Cf and the pseudo-resistor running from OUTP to XN.
 
@@ -41,7 +47,10 @@ its mirror image, with Cf and the pseudo-resistor running from OUTP to XN.
                                            +--[pseudo_resistor, restore]----- OUTN
     bias: PTAT currents and VCM to ota, cmfb and the switches
     cmfb: senses OUTP and OUTN against VCM, trims the ota's folding sinks
-    RST_N, FR, TEST, ATB_SEL[1:0] --> test_control --> switch and restore gates
+    rld: senses the mean of AP and AN against VCM, drives RLD to the body
+    lead_off: pull-up on INP, pull-down on INN, two comparators to test_control
+    RST_N, SDN, FR, TEST, RLD_EN, ATB_SEL[1:0] --> test_control --> switch,
+        restore, bias, rld and lead_off enables, LOD
 
 2. Pins
 =======
@@ -60,8 +69,8 @@ The pins of the part are listed below. Digital inputs are 1.8 V CMOS levels.
      - 1.62 V to 1.98 V
    * - INP, INN
      - analog in
-     - electrodes, DC anywhere in 0.3 V to 1.5 V, up to 300 mV of
-       differential offset
+     - electrodes, DC anywhere in 0.3 V to 1.5 V with RLD_EN = 0, within
+       VCM +- 0.3 V with RLD_EN = 1, up to 300 mV of differential offset
    * - OUTP, OUTN
      - analog out
      - to the ADC, 10 pF each, common mode at VCM (0.72 V at tt, 0.62 V to
@@ -85,8 +94,24 @@ The pins of the part are listed below. Digital inputs are 1.8 V CMOS levels.
      - analog test bus, 20 pF and 1 GOhm at the tester
    * - RST_N
      - digital in
-     - 0 forces normal mode with the bus released and the restore switches
-       closed
+     - 0 forces normal mode with the bus released, the restore switches
+       closed, the bias on and the modes off
+   * - SDN
+     - digital in
+     - 1 shuts the IP down: bias off, electrode switches open, restore
+       switches closed, bus released, RLD at high impedance, LOD 0
+   * - RLD_EN
+     - digital in
+     - 1 turns the right-leg drive and leads-off detection on; 0 leaves the
+       body to the user, with RLD at high impedance and LOD 0
+   * - RLD
+     - analog out
+     - right-leg drive, to the body through a 390 kOhm to 1 MOhm series
+       resistor and a right-leg electrode
+   * - LOD
+     - digital out
+     - 1 when an electrode is off, with RLD_EN = 1 in normal mode; 0
+       otherwise
 
 3. Electrical characteristics
 =============================
@@ -428,13 +453,81 @@ left to the other rows.
      - off
      - off
 
-The RTL passed a self-checking Icarus bench over all 32 input vectors
-(448 checks) and a reset test of 81 vectors with every input but RST_N at 0,
-1 or x (1134 checks), with no failure and no unknown output. In the analog
+The rows with RST_N = 1 above hold with SDN = 0. The enables of the bias, rld
+and lead_off cells and LOD are given below. SDN takes priority over TEST and
+RLD_EN, and TEST over RLD_EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RST_N
+     - SDN
+     - TEST
+     - RLD_EN
+     - bias
+     - rld
+     - RLD follows VCM
+     - lead-off currents
+     - LOD
+     - other switches
+   * - 0
+     - x
+     - x
+     - x
+     - on
+     - off
+     - off
+     - off
+     - 0
+     - as in the table above
+   * - 1
+     - 1
+     - x
+     - x
+     - off
+     - off
+     - off
+     - off
+     - 0
+     - S_EL off, restore on, bus released
+   * - 1
+     - 0
+     -
+     - 0
+     - on
+     - off
+     - off
+     - off
+     - 0
+     -
+   * - 1
+     - 0
+     - 0
+     - 1
+     - on
+     - on
+     - off
+     - on
+     - LO_P or LO_N
+     -
+   * - 1
+     - 0
+     - 1
+     - 1
+     - on
+     - on
+     - on
+     - on
+     - 0
+     -
+
+The RTL passed a self-checking Icarus bench over all 512 vectors of its nine
+inputs (11,776 checks) and a reset test of 6561 vectors with every input but
+RST_N at 0, 1 or x (150,903 checks), with no failure and no unknown output. In the analog
 benches it is simulated as sky130_fd_sc_hd transistor netlists. The stock
 OpenROAD flow on sky130hd routed it with no violation, under a 20 ns virtual
 tester clock with 4 ns input and output delays and a 5% derate. The worst
-slack was 8.99 ns at the slow Liberty corner (ss, 100 C, 1.60 V) and 8.35 ns
+slack was 8.94 ns at the slow Liberty corner (ss, 100 C, 1.60 V) and 8.33 ns
 at the fast one (ff, -40 C, 1.95 V), both hold. The kit has no fast Liberty
 above 1.95 V. The flow figures are those of the CI run of section 3.2.
 
@@ -476,3 +569,194 @@ picture below shows, from left to right, cap_array, ota, cmfb and bias. It is
 made by `make layout-plot` (doc/core_layout.py).
 
 .. image:: core_layout.png
+
+9. Modes
+========
+
+9.1 Right-leg drive
+-------------------
+
+With RLD_EN = 1 the rld cell senses the mean of AP and AN against VCM with two
+transconductor pairs, integrates their current on 2 pF, and drives RLD
+through a class-AB stage with current limits. A capacitor of 3.9 pF from each
+of AP and AN to the integrator's summing node adds a zero, so the loop keeps
+its margin with the pole of the series resistor and the body. The loop holds
+the mean electrode voltage at VCM, so the body sits at VCM less the mean
+half-cell potential. Each electrode must then stay within VCM +- 0.3 V, where
+the leads-off thresholds keep their margin (section 9.2). In test mode RLD
+follows VCM, so that the body is in range when TEST falls.
+
+The application circuit below is also the load that the benches use. Mains
+reaches the body as a 50 Hz current, up to 0.2 uA rms with 1 MOhm and
+0.5 uA rms with 390 kOhm.
+
+::
+
+    INP ----[51k || 47n]--[half-cell]--+
+                                       |
+    INN ----[51k || 47n]--[half-cell]--+-- body --[200 pF]-- earth
+                                       |    ^
+    RLD --[Rs 390k to 1M]--[51k || 47n]+    mains current
+
+The table below gives the rows of the right-leg drive at the three corners,
+from the CI run of section 3.2, with the core extracted and the other cells
+from their schematics. rld_pm and rld_loop_gain are the worst of four body
+cases (390 kOhm and 1 MOhm, 100 pF and 400 pF). rld_rejection compares the
+electrode common mode at 50 Hz with the loop closed and with RLD replaced by
+VCM through the same resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rld_pm
+     - at least 45 deg
+     - RLDPM_TT
+     - RLDPM_SS
+     - RLDPM_FF
+   * - rld_loop_gain at 50 Hz
+     - at least 30 dB
+     - RLDG_TT
+     - RLDG_SS
+     - RLDG_FF
+   * - rld_rejection
+     - at least 30 dB
+     - RLDR_TT
+     - RLDR_SS
+     - RLDR_FF
+   * - rld_short
+     - at most 10 uA
+     - RLDS_TT
+     - RLDS_SS
+     - RLDS_FF
+   * - rld_dc, half-cell sources of +-150 mV
+     - at most 20 mV
+     - RLDD_TT
+     - RLDD_SS
+     - RLDD_FF
+
+The loop gain and phase of the worst body case at each corner are shown
+below. The plot is made by `make rld-plot` (doc/rld_loop.py) from three runs
+of bench rld_pm outside CI, which agree with the CI run.
+
+.. image:: rld_loop.png
+
+9.2 Leads-off detection
+-----------------------
+
+With RLD_EN = 1 a current of about 3 nA pulls INP towards VDD and another
+pulls INN towards VSS. Both are on from the moment RLD_EN or the bias comes
+on, before FR is released. While the electrodes are on, the currents flow
+through them into the body and RLD. When an electrode opens, its input runs
+to a rail, and a comparator with hysteresis sets LO_P when INP rises above
+about VDD - 0.26 V or LO_N when INN falls below about 0.15 V. LOD is the OR
+of the two, held at 0 in test mode, in shutdown, under reset and with
+RLD_EN = 0. The currents are kept small because a change of electrode
+impedance turns them into a DC step at the input, which the AC coupling
+removes only at its lower corner. LOD is valid once FR has been released
+after reset, a wake or a change of RLD_EN.
+
+The table below gives the leads-off rows from the CI run of section 3.2.
+lod_detect_ms and lod_false are the worst of 1.62 V and 1.98 V at each
+corner, and lod_margin is taken at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lod_detect_ms, each electrode opened in turn
+     - at most 100 ms
+     - LODD_TT
+     - LODD_SS
+     - LODD_FF
+   * - lod_false, 2 MOhm electrodes at VCM - 0.3 V, VCM and VCM + 0.3 V
+     - at most 0
+     - LODF_TT
+     - LODF_SS
+     - LODF_FF
+   * - lod_step, one electrode up by 200 kOhm
+     - at most 1 mV
+     - LODS_TT
+     - LODS_SS
+     - LODS_FF
+   * - lod_margin, thresholds beyond VCM +- 0.3 V
+     - at least 140 mV
+     - LODM_TT
+     - LODM_SS
+     - LODM_FF
+
+The shot noise of the currents is below 1 nV/sqrt(Hz) into 10 kOhm, and the
+noise rows are met with them on.
+
+9.3 Shutdown and wake
+---------------------
+
+SDN = 1 stops the bias, and with it every cell. The electrode switches open,
+the restore switches close, the bus is released, RLD is at high impedance
+and LOD is 0. The table below gives the shutdown and wake rows from the CI
+run of section 3.2. sdn_current is read from a transient 15 ms after SDN
+rises, with the electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sdn_current
+     - at most 1000 nA
+     - SDN_TT
+     - SDN_SS
+     - SDN_FF
+   * - sdn_pin_current, largest pin current in shutdown
+     - at most 100 nA
+     - SDNP_TT
+     - SDNP_SS
+     - SDNP_FF
+   * - wake_gain, 1 mVpp, 10 ms after SDN falls
+     - 39.0 dB to 40.5 dB
+     - WAKE_TT
+     - WAKE_SS
+     - WAKE_FF
+   * - supply_current with RLD_EN = 1, body and mains
+     - at most 20 uA at tt
+     - IDD_TT
+     -
+     -
+
+9.4 Sequences
+-------------
+
+FR must be held for at least 2 ms after RST_N rises, after SDN falls and
+after every change of TEST or RLD_EN. The sequences that the benches apply
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Pins
+     - Result
+   * - power-up
+     - RST_N low while VDD ramps, FR high for 2 ms after RST_N rises,
+       RLD_EN = 1
+     - bias and RLD on at RST_N's rise, LOD valid when FR falls
+   * - shutdown
+     - SDN high
+     - bias, rld and lead_off off, LOD 0, current as in section 9.3
+   * - wake
+     - SDN low, FR high for 2 ms
+     - VCM within 2% in 65 us to 178 us, gain back 10 ms after SDN falls
+   * - test-mode exit with RLD
+     - TEST low, FR high for 2.5 ms
+     - RLD follows VCM until TEST falls, gain back 20 ms after FR

@@ -385,3 +385,92 @@ of the plan: 15.03 uA at tt against 17.25 uA, with the signal path unchanged
 from its pair's n-well. restore_full_gain is met at every corner, and
 restore_early_thd stays open ("Release of fast restore with a signal
 present", sections 7 and 8).
+
+7. Review of the modes
+======================
+
+The plan for the modes (architecture, section 12) was read before the cells
+were designed. The findings and their status are listed below. The figures
+are from the CI run named in the datasheet, section 3.2. R27 and R28 of the
+same review are in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - a body biased by the user at 1.5 V puts INP above the leads-off
+       threshold at 1.62 V, and LOD reads 1 with both electrodes on
+     - serious
+     - pin RLD_EN: with it at 1 the body is driven and each electrode sits
+       within VCM +- 0.3 V; with it at 0 the lead-off currents are off and
+       LOD is 0
+     - row lod_false (no flag at any corner, 1.62 V and 1.98 V); row
+       lod_margin (LODM_MIN mV at worst); logic bench with RLD_EN at 0
+   * - R21
+     - 20 nA of lead-off current turns a 300 kOhm rise of one electrode into
+       an input step that saturates the output, and currents switched on
+       after FR leave their step to the lower corner
+     - serious
+     - about 3 nA, the least that lifts an open input past its threshold
+       against the input switches' leakage at ff 70 C; the currents switch
+       on with RLD_EN while FR is still asserted
+     - row lod_step (LODS_MAX mV at worst); row lod_detect_ms (LODD_MAX ms
+       at worst, ff_hot included); "Leads-off detection notes"
+   * - R22
+     - with every cell drawn and extracted, the circuit faults of
+       maplead.sp and pseudo_resistor.sp would move no figure
+     - serious
+     - signoff/maplead.toml keeps the core extracted and the other cells on
+       their schematics; the macro gets a configuration of its own
+     - open until the macro is drawn (key macro of signoff/pending); the
+       faults of signoff/maplead.toml still fail their rows
+   * - R23
+     - pseudo-resistor wells drawn under the MOS-row rule would exceed the
+       72 um2 that the drain junctions are sized for
+     - serious
+     - each well holds its pair, its restore switch and one n-tap only
+     - open until pseudo_resistor is drawn (key macro of signoff/pending)
+   * - R24
+     - the wake row named no amplitude, and 10 mVpp is compressed for up to
+       0.15 s after FR
+     - moderate
+     - 1 mVpp
+     - row wake_gain (WAKE_RANGE)
+   * - R25
+     - in test mode RLD sensed AP and AN tied to VCM and integrated its
+       offset to a rail
+     - moderate
+     - RLD follows VCM in test mode; bench restore_body leaves test mode
+       with the body model, mains and RLD driving
+     - rows restore_body_gain (RBG_RANGE) and restore_body_exit (RBE_MAX mV
+       at worst)
+   * - R26
+     - an unpowered comparator output floating into a standard cell draws
+       tens of uA in shutdown
+     - moderate
+     - LO_P and LO_N parked at VSS whenever lead_off is disabled
+     - rows sdn_current (SDN_MAX nA at worst) and sdn_current_tt (SDN_TT
+       nA)
+   * - R29
+     - the RLD loop holds the mean electrode voltage, not the body, at VCM
+     - moderate
+     - the row judges the mean electrode DC with half-cell sources of
+       +-150 mV
+     - row rld_dc (RLDD_MAX mV at worst)
+   * - R30
+     - plan text: the centre of the capacitor array, CMRR in sections 7 and
+       8, the temperature below which gmin dominates, the DDA headroom
+     - minor
+     - plan text only; the datasheet and notes already give the gmin bound
+       below about 50 C, which replaces the 30 C of finding DR12
+     - datasheet, section 3.3
+
+The modes raised the supply current at tt from 15.03 uA to IDD_TT uA with
+RLD driving the body model and the lead-off currents on (row supply_current,
+limit 20 uA, budget 17 uA).

@@ -24,6 +24,12 @@ current from a 1:8 pnp_05v5 pair biases every block and sets VCM through a
 res_high_po string. The test control is synthesised to sky130_fd_sc_hd cells
 and simulated as the kit's transistor netlists.
 
+Three modes complete the front end. A right-leg drive holds the mean electrode
+voltage at VCM and returns the mains common mode to the body through RLD, with
+its output current limited to a few microamps. DC leads-off detection pulls
+INP up and INN down with about 3 nA each and sets LOD when an electrode opens.
+SDN stops the bias and with it the whole IP, which then draws a few nA at tt.
+
 The diagram below shows one half of the signal path. The other half is its
 mirror image, with Cf and the pseudo-resistor running from OUTP to XN.
 
@@ -36,7 +42,10 @@ mirror image, with Cf and the pseudo-resistor running from OUTP to XN.
                                         +--[pseudo_resistor, restore]----- OUTN
  bias: PTAT currents and VCM to ota, cmfb and the switches
  cmfb: senses OUTP and OUTN against VCM, trims the ota's folding sinks
- RST_N, FR, TEST, ATB_SEL[1:0] --> test_control --> switch and restore gates
+ rld: senses the mean of AP and AN against VCM, drives RLD to the body
+ lead_off: pull-up on INP, pull-down on INN, two comparators to test_control
+ RST_N, SDN, FR, TEST, RLD_EN, ATB_SEL[1:0] --> test_control --> switch,
+     restore, bias, rld and lead_off enables, LOD
 ```
 
 The cells below are one SPICE subcircuit a file under circuits/. The top level
@@ -50,8 +59,10 @@ circuits/maplead.sp only wires them.
 | cmfb | two strong-inversion lvt pairs against VCM, summed onto the OTA's trim sinks |
 | pseudo_resistor | four back-to-back pfet_01v8 pairs (W 18 drains), each in its own n-well with its lvt restore switch, whose gate follows the well through an lvt follower |
 | restore_ramp | two-step release of the restore switches: a step to a replica's edge of conduction, a ramp of about 8 V/s, and the follower current from a replica at VCM |
-| bias | PTAT core, start-up, reference currents and the VCM string with its decoupling |
+| bias | PTAT core, start-up, reference currents and the VCM string with its decoupling, and the enable that SDN takes low |
 | atb_mux | transmission gates from OUTP and OUTN, or VCM, to ATBP and ATBN |
+| rld | common-mode transconductor into a 2 pF integrator with a capacitive zero, class-AB output with current limits, follows VCM in test mode |
+| lead_off | pull-up on INP and pull-down on INN of about 3 nA, two comparators with hysteresis, outputs parked at VSS when disabled |
 | test_control | rtl/test_control.sv, synthesised by Yosys and written out by scripts/netlist_to_spice.py |
 
 The core, made of ota, cmfb, bias and cap_array, is drawn by one gdstk script,
@@ -84,25 +95,31 @@ The pins of the top level are listed below. Digital inputs are 1.8 V CMOS.
 | pin | function |
 | --- | --- |
 | VDD, VSS | supply, 1.62 V to 1.98 V |
-| INP, INN | electrodes, DC anywhere in 0.3 V to 1.5 V, up to 300 mV of differential offset |
+| INP, INN | electrodes, DC anywhere in 0.3 V to 1.5 V with RLD_EN = 0, within VCM +- 0.3 V with RLD_EN = 1, up to 300 mV of differential offset |
 | OUTP, OUTN | outputs to the ADC, 10 pF each, common mode at VCM (0.72 V at tt, 0.62 V to 0.85 V over the corners) |
 | TEST | 1 opens the electrode switches, ties AP and AN to VCM and connects TSTP and TSTN |
 | TSTP, TSTN | differential test tone, DC near 0.9 V |
 | FR | 1 closes the restore switches |
 | ATB_SEL[1:0] | 01 puts OUTP and OUTN on the bus, 10 puts VCM on ATBP, 00 and 11 release the bus |
 | ATBP, ATBN | analog test bus, 20 pF and 1 GOhm at the tester |
-| RST_N | 0 forces normal mode with the bus released and the restore switches closed |
+| RST_N | 0 forces normal mode with the bus released, the restore switches closed, the bias on and the modes off |
+| SDN | 1 shuts the IP down: bias off, electrode switches open, restore switches closed, bus released, RLD at high impedance, LOD 0 |
+| RLD_EN | 1 turns the right-leg drive and leads-off detection on; 0 leaves the body to the user |
+| RLD | right-leg drive, to the body through a 390 kOhm to 1 MOhm series resistor and a right-leg electrode |
+| LOD | 1 when an electrode is off, with RLD_EN = 1 in normal mode; 0 otherwise |
 
-Fast restore must be asserted for at least 2 ms after power-up, after every
-change of TEST, after an electrode is connected, and after any overload that
-saturates the outputs, at every temperature. After FR falls, a signal of up
+Fast restore must be asserted for at least 2 ms after power-up, after SDN
+falls, after every change of TEST or RLD_EN, after an electrode is connected,
+and after any overload that saturates the outputs, at every temperature. LOD
+is valid once FR has been released. After FR falls, a signal of up
 to 10 mVpp has its gain back within 20 ms. A full 10 mVpp signal meets the THD
 row over two periods ending 0.2 s after the release, but not yet from 20 ms to
 40 ms at tt and ss_cold.
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics at the
 three corners with their curves, the test mode, fast restore, the behavioural
-model, the test control and the layout.
+model, the test control, the layout and the modes with their application
+circuit and sequences.
 
 ## 3. Results
 

@@ -46,3 +46,12 @@ corners):
 | --- | --- | --- | --- |
 | differential, old deck and new (deg) | 90.91, 90.91 | 91.05, 91.05 | 90.82, 90.82 |
 | common mode, old deck and new (deg) | 67.37, 67.43 | 66.14, 66.21 | 68.50, 68.56 |
+
+## 6. Restore bench time-out with the modes
+
+With the rld and lead_off cells in the netlist, bench restore ran past its
+10-minute time-out at tt in CI, and every restore row came back without a
+value. Its 600 ms transient took 573 s at tt on one core with RLD_EN at 0, and
+bench tester 409 s. The restore and tester benches hold the electrodes with
+sources, which is a body that the user biases, so both now run with RLD_EN at
+0, and their time-outs are 20 and 15 minutes.
