@@ -55,3 +55,14 @@ value. Its 600 ms transient took 573 s at tt on one core with RLD_EN at 0, and
 bench tester 409 s. The restore and tester benches hold the electrodes with
 sources, which is a body that the user biases, so both now run with RLD_EN at
 0, and their time-outs are 20 and 15 minutes.
+
+## 7. Saturation margin of a series stack
+
+The lead-off sink in bias is four fingers in series with one gate, a long
+device for a quarter of the unit current. At ff_hot, 70 C and 1.62 V it
+carries 79 nA, above the 75 nA below which the margin code leaves a device
+out, and its three inner fingers, in triode by design, set dc_margin at
+-102.65 mV. The margin code now reads the block netlists of the run
+(cells.spice) and judges each series stack at its output finger alone, as
+one long device, and prints the fingers it leaves out. The row then reads
+89.48 mV at worst (ff_hot, 0 C).
