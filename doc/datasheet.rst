@@ -183,11 +183,11 @@ and the start-up once more on the extracted core alone, with the same figures.
 ------------------
 
 The gain against frequency at the three corners is shown below, each corner at
-its own supply and temperature. It was made by `make plots` on 2026-12-25
+its own supply and temperature. It was made by `make plots` on 2026-12-26
 (doc/gain.py) from the ac testbench with the core extracted, on the netlists of
 the CI run of section 3.2. The gain at 100 Hz is 39.93 dB at tt, 39.92 dB at
 ss_cold and 40.01 dB at ff_hot, and the -3 dB corners are 0.089 Hz and
-6741 Hz at tt, 0.069 Hz and 5670 Hz at ss_cold, and 1.471 Hz and 7863 Hz at
+6740 Hz at tt, 0.069 Hz and 5669 Hz at ss_cold, and 1.471 Hz and 7856 Hz at
 ff_hot.
 
 Below about 50 C the lower corner is a bound set by the simulator, not a
@@ -205,7 +205,7 @@ from saturation needs FR at every temperature (section 5).
 The input-referred noise density is shown below, from the same `make plots`
 run (doc/noise.py). It is the total that the noise rows integrate, the
 simulated device noise with the pseudo-resistors' 4kTG added. From 1 Hz to
-1 kHz it integrates to 2.513 uVrms at tt, 2.536 uVrms at ss_cold and
+1 kHz it integrates to 2.513 uVrms at tt, 2.537 uVrms at ss_cold and
 2.890 uVrms at ff_hot.
 
 .. image:: noise.png
@@ -245,8 +245,9 @@ differential 100 Hz tone through 1 kOhm, and the bus loaded with 20 pF and
 
 In the CI run of section 3.2 the bus gain less the normal gain was -20.03 dB
 at ss_cold, -20.03 dB at tt and -20.02 dB at ff_hot (row tester_gain), and the
-THD at the bus was -84.79 dB at tt, -72.66 dB at ss_cold and -74.53 dB at
-ff_hot (row tester_thd). The readings wait 150 ms after each release because
+THD at the bus was -84.83 dB at tt, -72.65 dB at ss_cold and -74.51 dB at
+ff_hot (row tester_thd). The bench runs with RLD_EN at 0, as a tester holds
+no body. The readings wait 150 ms after each release because
 the restore switches can compress a full 1 Vpp output swing until they are
 fully open (section 5). The .ac bench testmode gives the same difference,
 -20.03 dB at worst.
@@ -268,9 +269,11 @@ does not follow the signal on the well.
 
 With a small signal the gain is back within 20 ms of the release: 39.90 dB at
 worst with the electrodes at 0.3 V and 1.5 V DC and 300 mV of offset (row
-restore_gain). With a full 10 mVpp signal present at the release, the gain
+restore_gain). These electrodes lie outside the range of the right-leg drive,
+so bench restore runs with RLD_EN at 0, and bench restore_body leaves test
+mode with RLD driving the body (section 9.1). With a full 10 mVpp signal present at the release, the gain
 20 ms after FR is 39.88 dB at worst (row restore_full_gain). The THD from
-20 ms to 40 ms after FR is -46.2 dB at tt, -50.9 dB at ss_cold and -63.2 dB
+20 ms to 40 ms after FR is -46.3 dB at tt, -50.9 dB at ss_cold and -63.1 dB
 at ff_hot. That row, restore_early_thd, is unmet after four recorded attempts
 and is listed as open. Two periods ending 0.2 s after the release read
 -71.5 dB or better at every corner (row restore_settled_thd). A full swing
@@ -312,17 +315,17 @@ model's where a bench measures them.
      - 0.074 Hz, bound (0.069 Hz, bound)
      - 1.483 Hz (1.471 Hz)
    * - upper pole, model (circuit)
-     - 6371 Hz (6741 Hz)
-     - 5209 Hz (5670 Hz)
-     - 7714 Hz (7863 Hz)
+     - 6371 Hz (6740 Hz)
+     - 5209 Hz (5669 Hz)
+     - 7705 Hz (7856 Hz)
    * - noise 1 Hz to 1 kHz, model (circuit)
      - 2.510 uVrms (2.513 uVrms)
-     - 2.529 uVrms (2.536 uVrms)
+     - 2.529 uVrms (2.537 uVrms)
      - 2.889 uVrms (2.890 uVrms)
    * - input for 1% THD
      - 27.2 mVpp
      - 20.5 mVpp
-     - 28.3 mVpp
+     - 28.5 mVpp
    * - dynamic range
      - 71.7 dB
      - 69.1 dB
@@ -335,7 +338,7 @@ noise term are bounds set by the simulator, as the circuit's own lower corner
 is there (section 3.3). The model's upper pole reads 2% to 8% low, because it
 takes the OTA as a single pole. The THD against input amplitude is shown below, the model's from
 1 mVpp to its 1% point with the transistors' at 10, 16 and 20 mVpp beside it.
-It was made by `make plots` on 2026-12-25 (doc/thd.py) from model bench
+It was made by `make plots` on 2026-12-26 (doc/thd.py) from model bench
 runs on the same netlists as the CI run. At 16 mVpp the model is within
 0.1 dB of the transistors at tt and ff_hot, and 4.1 dB pessimistic at
 ss_cold, where the output clips hard between 16 and 20 mVpp.
@@ -537,7 +540,9 @@ above 1.95 V. The flow figures are those of the CI run of section 3.2.
 The core (ota, cmfb, bias and cap_array) is drawn by one gdstk script and is
 clean in DRC (KLayout and Magic) and LVS (Magic and netgen). The cells and
 their areas are listed below, from the CI run of section 3.2. The core area
-is 249,750 um2.
+is 252,761 um2. The bias cell holds the enable switches of SDN and the sinks
+that feed rld and lead_off. The cells of the modes, like the switches and the
+test control, are simulated from their schematics and are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -552,8 +557,8 @@ is 249,750 um2.
      - 140.6 um x 98.8 um
      - 13,891 um2
    * - bias
-     - 206.0 um x 117.8 um
-     - 24,259 um2
+     - 222.5 um x 122.6 um
+     - 27,270 um2
    * - cap_array
      - 309.7 um x 356.4 um
      - 110,350 um2
@@ -588,7 +593,8 @@ follows VCM, so that the body is in range when TEST falls.
 
 The application circuit below is also the load that the benches use. Mains
 reaches the body as a 50 Hz current, up to 0.2 uA rms with 1 MOhm and
-0.5 uA rms with 390 kOhm.
+0.5 uA rms with 390 kOhm. The benches apply 0.2 uA rms with 1 MOhm, and the
+0.5 uA case has not been simulated.
 
 ::
 
@@ -615,29 +621,29 @@ VCM through the same resistor.
      - ff_hot
    * - rld_pm
      - at least 45 deg
-     - RLDPM_TT
-     - RLDPM_SS
-     - RLDPM_FF
+     - 64.26
+     - 61.49
+     - 56.97
    * - rld_loop_gain at 50 Hz
      - at least 30 dB
-     - RLDG_TT
-     - RLDG_SS
-     - RLDG_FF
+     - 36.42
+     - 32.31
+     - 39.95
    * - rld_rejection
      - at least 30 dB
-     - RLDR_TT
-     - RLDR_SS
-     - RLDR_FF
+     - 36.22
+     - 32.08
+     - 39.53
    * - rld_short
      - at most 10 uA
-     - RLDS_TT
-     - RLDS_SS
-     - RLDS_FF
+     - 4.539
+     - 3.376
+     - 6.215
    * - rld_dc, half-cell sources of +-150 mV
      - at most 20 mV
-     - RLDD_TT
-     - RLDD_SS
-     - RLDD_FF
+     - 2.422
+     - 4.603
+     - 1.444
 
 The loop gain and phase of the worst body case at each corner are shown
 below. The plot is made by `make rld-plot` (doc/rld_loop.py) from three runs
@@ -674,24 +680,24 @@ corner, and lod_margin is taken at 1.62 V.
      - ff_hot
    * - lod_detect_ms, each electrode opened in turn
      - at most 100 ms
-     - LODD_TT
-     - LODD_SS
-     - LODD_FF
+     - 8.762
+     - 6.003
+     - 15.16
    * - lod_false, 2 MOhm electrodes at VCM - 0.3 V, VCM and VCM + 0.3 V
      - at most 0
-     - LODF_TT
-     - LODF_SS
-     - LODF_FF
+     - 0
+     - 0
+     - 0
    * - lod_step, one electrode up by 200 kOhm
      - at most 1 mV
-     - LODS_TT
-     - LODS_SS
-     - LODS_FF
+     - 0.5736
+     - 0.4636
+     - 0.7193
    * - lod_margin, thresholds beyond VCM +- 0.3 V
      - at least 140 mV
-     - LODM_TT
-     - LODM_SS
-     - LODM_FF
+     - 251.4
+     - 175.8
+     - 206.9
 
 The shot noise of the currents is below 1 nV/sqrt(Hz) into 10 kOhm, and the
 noise rows are met with them on.
@@ -715,22 +721,22 @@ rises, with the electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0.
      - ff_hot
    * - sdn_current
      - at most 1000 nA
-     - SDN_TT
-     - SDN_SS
-     - SDN_FF
+     - 2.966
+     - 0.7551
+     - 614.6
    * - sdn_pin_current, largest pin current in shutdown
      - at most 100 nA
-     - SDNP_TT
-     - SDNP_SS
-     - SDNP_FF
+     - 0.1195
+     - 0.003808
+     - 16.09
    * - wake_gain, 1 mVpp, 10 ms after SDN falls
      - 39.0 dB to 40.5 dB
-     - WAKE_TT
-     - WAKE_SS
-     - WAKE_FF
+     - 39.97
+     - 39.92
+     - 39.99
    * - supply_current with RLD_EN = 1, body and mains
      - at most 20 uA at tt
-     - IDD_TT
+     - 16.13
      -
      -
 
@@ -756,7 +762,7 @@ are listed below.
      - bias, rld and lead_off off, LOD 0, current as in section 9.3
    * - wake
      - SDN low, FR high for 2 ms
-     - VCM within 2% in 65 us to 178 us, gain back 10 ms after SDN falls
+     - VCM within 2% in 66 us to 192 us, gain back 10 ms after SDN falls
    * - test-mode exit with RLD
      - TEST low, FR high for 2.5 ms
      - RLD follows VCM until TEST falls, gain back 20 ms after FR

@@ -411,7 +411,7 @@ same review are in section 6.
        within VCM +- 0.3 V; with it at 0 the lead-off currents are off and
        LOD is 0
      - row lod_false (no flag at any corner, 1.62 V and 1.98 V); row
-       lod_margin (LODM_MIN mV at worst); logic bench with RLD_EN at 0
+       lod_margin (175.8 mV at worst); logic bench with RLD_EN at 0
    * - R21
      - 20 nA of lead-off current turns a 300 kOhm rise of one electrode into
        an input step that saturates the output, and currents switched on
@@ -420,7 +420,7 @@ same review are in section 6.
      - about 3 nA, the least that lifts an open input past its threshold
        against the input switches' leakage at ff 70 C; the currents switch
        on with RLD_EN while FR is still asserted
-     - row lod_step (LODS_MAX mV at worst); row lod_detect_ms (LODD_MAX ms
+     - row lod_step (0.7193 mV at worst); row lod_detect_ms (15.16 ms
        at worst, ff_hot included); "Leads-off detection notes"
    * - R22
      - with every cell drawn and extracted, the circuit faults of
@@ -441,28 +441,28 @@ same review are in section 6.
        0.15 s after FR
      - moderate
      - 1 mVpp
-     - row wake_gain (WAKE_RANGE)
+     - row wake_gain (39.92 dB to 39.99 dB)
    * - R25
      - in test mode RLD sensed AP and AN tied to VCM and integrated its
        offset to a rail
      - moderate
      - RLD follows VCM in test mode; bench restore_body leaves test mode
        with the body model, mains and RLD driving
-     - rows restore_body_gain (RBG_RANGE) and restore_body_exit (RBE_MAX mV
+     - rows restore_body_gain (39.92 dB to 40.02 dB) and restore_body_exit (24.17 mV
        at worst)
    * - R26
      - an unpowered comparator output floating into a standard cell draws
        tens of uA in shutdown
      - moderate
      - LO_P and LO_N parked at VSS whenever lead_off is disabled
-     - rows sdn_current (SDN_MAX nA at worst) and sdn_current_tt (SDN_TT
+     - rows sdn_current (614.6 nA at worst) and sdn_current_tt (2.966
        nA)
    * - R29
      - the RLD loop holds the mean electrode voltage, not the body, at VCM
      - moderate
      - the row judges the mean electrode DC with half-cell sources of
        +-150 mV
-     - row rld_dc (RLDD_MAX mV at worst)
+     - row rld_dc (4.603 mV at worst)
    * - R30
      - plan text: the centre of the capacitor array, CMRR in sections 7 and
        8, the temperature below which gmin dominates, the DDA headroom
@@ -471,6 +471,6 @@ same review are in section 6.
        below about 50 C, which replaces the 30 C of finding DR12
      - datasheet, section 3.3
 
-The modes raised the supply current at tt from 15.03 uA to IDD_TT uA with
+The modes raised the supply current at tt from 15.03 uA to 16.13 uA with
 RLD driving the body model and the lead-off currents on (row supply_current,
 limit 20 uA, budget 17 uA).

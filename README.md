@@ -124,7 +124,7 @@ circuit and sequences.
 ## 3. Results
 
 The figures below come from one `make test` run by `.ci/run` in a fresh
-clone of commit feca992 (437 s wall time on this machine, 8 cores, with
+clone of commit 1086206 (1580 s wall time on this machine, 8 cores, with
 /usr/bin first on the path and an empty HOME): the core configuration
 signoff/maplead_core.toml and the front-end configuration signoff/maplead.toml,
 at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives) and
@@ -134,51 +134,69 @@ restore_early_thd, which is listed in signoff/pending. Each figure is the
 worst over the corners and conditions that its row names. The datasheet,
 section 3.2, gives every row at each corner from the same run. In the column
 "netlist", "extracted core" means ota, cmfb, bias and cap_array from their
-extracted layouts and every other cell from its schematic. signoff prints
-such mixed runs as "on the schematic". "model" is the behavioural model with
-parameters from block runs on those netlists, "RTL" the test control in
-Icarus, and "routed" its layout from the stock OpenROAD flow. The rows from
-function_tt to flow_slack_fast are the specification's, and the rest are the
-project's own.
+extracted layouts and every other cell, rld and lead_off included, from its
+schematic. signoff prints such mixed runs as "on the schematic". "model" is
+the behavioural model with parameters from block runs on those netlists,
+"RTL" the test control in Icarus, and "routed" its layout from the stock
+OpenROAD flow. The rows from function_tt to flow_slack_fast are the
+specification's, and the rest are the project's own. Every bench runs with
+SDN at 0 and, unless the row says otherwise, RLD_EN at 1, so the
+specification's rows hold with the modes on.
 
 | row | limit | worst | where | netlist | status |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | 39 to 40.5 dB | 39.98 dB | tt | extracted core | met |
-| function | 39 to 40.5 dB | 39.98 dB | tt | extracted core | met |
-| upper_corner | at least 1000 Hz | 5670 Hz | ss_cold | extracted core | met |
+| function_tt | 39 to 40.5 dB | 39.88 dB | tt | extracted core | met |
+| function | 39 to 40.5 dB | 39.89 dB | ff_hot | extracted core | met |
+| upper_corner | at least 1000 Hz | 5669 Hz | ss_cold | extracted core | met |
 | gain | 39 to 40.5 dB | 40.01 dB | ff_hot | extracted core | met |
 | noise | at most 5 uVrms | 2.89 uVrms | ff_hot | extracted core | met |
-| thd | at most -60 dB | -76.14 dB | ff_hot | extracted core | met |
-| cmrr | at least 60 dB | 86.52 dB | tt sample 19 | extracted core | met |
+| thd | at most -60 dB | -76.16 dB | ff_hot | extracted core | met |
+| cmrr | at least 60 dB | 86.26 dB | tt sample 29 | extracted core | met |
 | lower_corner | at most 2 Hz | 1.471 Hz | ff_hot temp=70 | extracted core | met |
 | testmode | -20.3 to -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
-| supply_current | at most 20 uA | 15.03 uA | tt | extracted core | met |
+| supply_current | at most 20 uA | 16.13 uA | tt, RLD driving the body | extracted core | met |
 | dynamic_range | at least 66 dB | 69.14 dB | ss_cold | model | stretch, met |
 | noise_stretch | at most 3 uVrms | 2.89 uVrms | ff_hot | extracted core | stretch, met |
 | stability_dm | at least 60 deg | 90.82 deg | ff_hot | extracted core | met |
-| stability_cm | at least 50 deg | 66.26 deg | ss_cold | extracted core | met |
-| startup | at most 200 us | 67.45 us | ff_hot | extracted core | met |
+| stability_cm | at least 50 deg | 66.20 deg | ss_cold | extracted core | met |
+| startup | at most 200 us | 65.02 us | ff_hot | extracted core | met |
 | model_gain | at most 0.2 dB | 0.0608 dB | ff_hot | model | met |
 | logic_bench | at most 0 | 0 | one run | RTL | met |
 | logic_reset | at most 0 | 0 | one run | RTL | met |
 | flow_violations | at most 0 | 0 | slow and fast | routed | met |
-| flow_slack_slow | at least 0 ns | 8.986 ns | ss 100 C 1.60 V | routed | met |
-| flow_slack_fast | at least 0 ns | 8.35 ns | ff -40 C 1.95 V | routed | met |
+| flow_slack_slow | at least 0 ns | 8.94 ns | ss 100 C 1.60 V | routed | met |
+| flow_slack_fast | at least 0 ns | 8.33 ns | ff -40 C 1.95 V | routed | met |
 | dc_margin | at least 50 mV | 89.48 mV | ff_hot temp=0 vdd=1.62 | extracted core | met |
-| restore_gain | 39 to 40.5 dB | 39.99 dB | tt | extracted core | met |
-| restore_full_gain | 39 to 40.5 dB | 39.99 dB | ff_hot | extracted core | met |
-| restore_early_thd | at most -60 dB | -46.15 dB | tt | extracted core | unmet, listed in signoff/pending |
-| restore_settled_thd | at most -60 dB | -71.5 dB | ss_cold | extracted core | met |
-| restore_release_thd | at most -60 dB | -70.76 dB | ss_cold | extracted core | met |
-| well_leak_shift | at most 100 mV | 81.51 mV | ff_hot vdd=1.98 | extracted core | met |
-| startup_current | at most 50 nA | 25.27 nA | ff_hot | extracted core | met |
-| bias_started | 0.55 to 0.9 V | 0.8551 V | ff_hot | extracted core | met |
-| cmfb_started | 0.55 to 0.9 V | 0.8565 V | ff_hot | extracted core | met |
+| restore_gain | 39 to 40.5 dB | 39.99 dB | tt, RLD_EN 0 | extracted core | met |
+| restore_full_gain | 39 to 40.5 dB | 39.99 dB | ff_hot, RLD_EN 0 | extracted core | met |
+| restore_early_thd | at most -60 dB | -46.28 dB | tt, RLD_EN 0 | extracted core | unmet, listed in signoff/pending |
+| restore_settled_thd | at most -60 dB | -71.49 dB | ss_cold, RLD_EN 0 | extracted core | met |
+| restore_release_thd | at most -60 dB | -70.75 dB | ss_cold, RLD_EN 0 | extracted core | met |
+| restore_body_gain | 39 to 40.5 dB | 40.02 dB | ff_hot | extracted core | met |
+| restore_body_exit | -50 to 50 mV | 24.17 mV | ff_hot | extracted core | met |
+| well_leak_shift | at most 100 mV | 81.55 mV | ff_hot vdd=1.98 | extracted core | met |
+| startup_current | at most 50 nA | 23.36 nA | ff_hot | extracted core | met |
+| bias_started | 0.55 to 0.9 V | 0.8542 V | ff_hot | extracted core | met |
+| cmfb_started | 0.55 to 0.9 V | 0.8556 V | ff_hot | extracted core | met |
 | electrode_switch | at most 2000 Ohm | 1441 Ohm | ss_cold | extracted core | met |
-| cmrr_nominal | at least 100 dB | 129.1 dB | ss_cold | extracted core | met |
+| cmrr_nominal | at least 100 dB | 120.1 dB | ff_hot | extracted core | met |
 | dda_sense | at least 0.33 | 0.2733 | ss_cold | extracted core | stretch, unmet |
-| tester_gain | -20.3 to -19.7 dB | -20.03 dB | ss_cold | extracted core | met |
-| tester_thd | at most -60 dB | -72.66 dB | ss_cold | extracted core | met |
+| rld_pm | at least 45 deg | 56.97 deg | ff_hot | extracted core | met |
+| rld_loop_gain | at least 30 dB | 32.31 dB | ss_cold | extracted core | met |
+| rld_rejection | at least 30 dB | 32.08 dB | ss_cold | extracted core | met |
+| rld_short | at most 10 uA | 6.215 uA | ff_hot | extracted core | met |
+| rld_dc | at most 20 mV | 4.603 mV | ss_cold | extracted core | met |
+| lod_detect_ms | at most 100 ms | 15.16 ms | ff_hot vdd=1.98 | extracted core | met |
+| lod_false | at most 0 | 0 | every corner, 1.62 V and 1.98 V | extracted core | met |
+| lod_step | at most 1 mV | 0.7193 mV | ff_hot | extracted core | met |
+| lod_margin | at least 140 mV | 175.8 mV | ss_cold vdd=1.62 | extracted core | met |
+| lod_supply | at most 0.3 uA | 0.2178 uA | tt | extracted core | met |
+| tester_gain | -20.3 to -19.7 dB | -20.03 dB | ss_cold, RLD_EN 0 | extracted core | met |
+| tester_thd | at most -60 dB | -72.65 dB | ss_cold, RLD_EN 0 | extracted core | met |
+| sdn_current | at most 1000 nA | 614.6 nA | ff_hot | extracted core | met |
+| sdn_current_tt | at most 100 nA | 2.966 nA | tt | extracted core | met |
+| sdn_pin_current | at most 100 nA | 16.09 nA | ff_hot | extracted core | met |
+| wake_gain | 39 to 40.5 dB | 39.99 dB | ff_hot | extracted core | met |
 
 Below about 50 C the lower corner is a bound set by ngspice's gmin, not a
 typical figure (datasheet, section 3.3), so recovery from an overload needs
@@ -202,15 +220,20 @@ fault (a Cf bottom plate drawn on the wrong net) fails LVS.
 | core_stability_cm | at least 50 deg | 66.26 deg | ss_cold | met |
 | core_startup | at most 200 us | 67.45 us | ff_hot | met |
 
-The front-end configuration carries three planted faults, and each fails its
+The front-end configuration carries five planted faults, and each fails its
 row in CI: the restore release driven by the wrong polarity (lower_corner),
 the pseudo-resistor pairs drawn as pfet_01v8_lvt, which moves the model's
-f_low (lower_corner), and the reset gate dropped from the VCM test-bus enable
-(logic_reset).
+f_low (lower_corner), the reset gate dropped from the VCM test-bus enable
+(logic_reset), the RLD integrator's zero capacitors returned to VSS (rld_pm),
+and LOD left ungated in test mode (logic_bench).
 
 The supply current was trimmed from 17.25 uA to 15.03 uA at tt in the bias
 and cmfb reference branches, with the signal path unchanged, to leave room for
-the modes of the plan (note "Supply current trim"). With a 10 mVpp signal
+the modes (note "Supply current trim"). With RLD driving the body model and
+the lead-off currents on, it is 16.13 uA at tt. The modes' cells are first
+cuts simulated from their schematics, and their design and failures are in
+the notes "Right-leg drive notes", "Leads-off detection notes" and
+"Shutdown and mode logic notes". With a 10 mVpp signal
 present when FR falls, the restore switch gates now follow their own n-wells,
 so the gain 20 ms after FR is met at every corner (row restore_full_gain).
 The THD from 20 ms to 40 ms after FR still misses at tt and ss_cold (row
@@ -224,13 +247,13 @@ row there. They were not run again.
 ## 4. Layout
 
 The drawn cells and their areas are listed below, from the same run. The core
-area is the sum of the four cells, 249,750 um2.
+area is the sum of the four cells, 252,761 um2.
 
 | cell | size | area |
 | --- | --- | --- |
 | ota | 341.0 um x 296.9 um | 101,250 um2 |
 | cmfb | 140.6 um x 98.8 um | 13,891 um2 |
-| bias | 206.0 um x 117.8 um | 24,259 um2 |
+| bias | 222.5 um x 122.6 um | 27,270 um2 |
 | cap_array | 309.7 um x 356.4 um | 110,350 um2 |
 
 The picture below shows, from left to right, cap_array, ota, cmfb and bias. It

@@ -66,3 +66,7 @@ out, and its three inner fingers, in triode by design, set dc_margin at
 (cells.spice) and judges each series stack at its output finger alone, as
 one long device, and prints the fingers it leaves out. The row then reads
 89.48 mV at worst (ff_hot, 0 C).
+
+With the modes' benches CI took 1580 s on 8 cores (commit 1086206), against
+437 s before. The spec check took 1323 s of it and the faults 176 s, and
+the restore bench alone runs about ten minutes of the spec check.

@@ -35,21 +35,21 @@ The table below comes from bench lod_cell (the cell on the bias sink, inputs ram
 | INP hysteresis (mV) | 26 | 24 | 31 |
 | INN sets (V) | 0.152 | 0.146 | 0.160 |
 | INN hysteresis (mV) | 36 | 35 | 38 |
-| margin at 1.62 V (mV) | 251 | 179 | 208 |
+| margin at 1.62 V (mV), CI run | 251.4 | 175.8 | 206.9 |
 | supply, enabled (uA) | 0.218 | 0.167 | 0.287 |
 | supply, EN low or bias off (nA) | 0.06 | 0.05 | 0.54 |
 
-The rows of the leads-off benches are given below. Every figure on the body comes from the body's RLD terminal held at the circuit's own VCM through the 1 MOhm series resistor, because the rld cell is still a placeholder. Each figure is the worst of the runs at the corner's own supply and at the supply ends that the row names.
+The rows of the leads-off benches are given below, from the CI run named in the datasheet, section 3.2, with the core extracted and RLD driving the body model through 1 MOhm. Each figure is the worst of the runs at the corner's own supply and at the supply ends that the row names. The benches hold FR for 2 ms after reset, as the datasheet requires, and count LOD only after FR is released.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| lod_detect_ms (1.62 V and 1.98 V) | at most 100 ms | 4.43 | 2.85 | 8.64 |
+| lod_detect_ms (1.62 V and 1.98 V) | at most 100 ms | 8.762 | 6.003 | 15.16 |
 | lod_false (1.62 V and 1.98 V) | at most 0 | 0 | 0 | 0 |
-| lod_step | at most 1 mV | 0.574 | 0.464 | 0.720 |
-| lod_margin (1.62 V) | at least 140 mV | 251 | 179 | 208 |
+| lod_step | at most 1 mV | 0.5736 | 0.4636 | 0.7193 |
+| lod_margin (1.62 V) | at least 140 mV | 251.4 | 175.8 | 206.9 |
 | lod_supply | at most 0.3 uA at tt | 0.218 | | |
 
-With the cell in place the front end draws 15.52 uA at tt in bench top, 0.16 uA more than with the placeholder, which already carried the 60 nA reference. The noise row at tt reads 2.50 uVrms.
+With the modes on, the front end draws 16.13 uA at tt in bench top, with RLD driving the body model and mains current.
 
 ## 3. Input switch leakage at ff 70 C
 
@@ -93,6 +93,4 @@ A ratio-only INP comparator was not tried. It would need a ratio of several hund
 
 ## 6. Open points
 
-- The body figures come from the VCM-held connection. Once rld is in place, each leads-off deck switches to the RLD pin on its body line.
-- The drawn bias lacks the IBP_LO sink, so the leads-off rows need the schematic bias until it is redrawn.
 - test_control turns the currents on at the release of RST_N, which is also when the restore switches open if FR is low. The step is about 0.2 mV at the inputs (2.9 nA through 61 kOhm), well inside the linear range.

@@ -51,9 +51,9 @@ file is missing or garbled, or when a core cell of the run was not extracted.
 
 ## 4. Recorded run
 
-The committed plots come from `make plots` (PLOT_JOBS 3) on 2026-12-25, on
-commit feca992 with the core drawn as mirror halves, the bias trimmed and the
-pseudo-resistor drains at W 18. The netlist is the extracted core (cap_array, ota, cmfb and bias from Magic) with
+The committed plots come from `make plots` (PLOT_JOBS 3) on 2026-12-26, on
+commit 1086206 with the modes in place (RLD_EN at 1, the rld and lead_off
+cells from their schematics) and the bias redrawn with its enable. The netlist is the extracted core (cap_array, ota, cmfb and bias from Magic) with
 every other cell as schematic. The corners are listed below.
 
 | corner | process | supply | temperature | res and cap |
@@ -66,17 +66,22 @@ doc/gain.py printed the following figures.
 
 | corner | gain at 100 Hz | lower -3 dB | upper -3 dB |
 | --- | --- | --- | --- |
-| tt | 39.934 dB | 0.0891 Hz | 6740.6 Hz |
-| ss_cold | 39.917 dB | 0.06921 Hz | 5670.2 Hz |
-| ff_hot | 40.007 dB | 1.471 Hz | 7862.7 Hz |
+| tt | 39.934 dB | 0.08911 Hz | 6740.1 Hz |
+| ss_cold | 39.917 dB | 0.06922 Hz | 5669.2 Hz |
+| ff_hot | 40.007 dB | 1.471 Hz | 7855.8 Hz |
 
 doc/noise.py printed the following figures.
 
 | corner | density at 10 Hz | density at 1 kHz | 1 Hz to 1 kHz |
 | --- | --- | --- | --- |
 | tt | 225.7 nV/rtHz | 55.6 nV/rtHz | 2.513 uVrms |
-| ss_cold | 227.9 nV/rtHz | 56.3 nV/rtHz | 2.536 uVrms |
+| ss_cold | 227.9 nV/rtHz | 56.3 nV/rtHz | 2.537 uVrms |
 | ff_hot | 265.3 nV/rtHz | 56.5 nV/rtHz | 2.890 uVrms |
 
 The lower corners at tt and ss_cold are bounds set by ngspice's gmin
 ("Behavioural model", section 7).
+
+The RLD loop plot, doc/rld_loop.png, comes from `make rld-plot` on
+2026-12-25 (three runs of bench rld_pm, doc/rld_loop.py). Its worst-case
+margins, 64.26 deg at tt, 61.49 deg at ss_cold and 56.97 deg at ff_hot, are
+those of the CI run of commit 1086206.

@@ -10,19 +10,19 @@ In test mode FOLLOW closes a transmission gate across Cf, so RLD follows VCM and
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/maplead.toml BENCH --corner C -j 1` with the core extracted and every other cell, rld included, from its schematic.
+The figures below come from the CI run named in the datasheet, section 3.2 (commit 1086206), with the core extracted and every other cell, rld included, from its schematic.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| rld_pm (deg) | at least 45 | 64.3 | 61.5 | 57.0 |
-| rld_loop_gain at 50 Hz (dB) | at least 30 | 36.4 | 32.3 | 39.9 |
-| rld_rejection (dB) | at least 30 | 36.2 | 32.1 | 39.5 |
-| rld_short (uA) | at most 10 | 4.54 | 3.38 | 6.22 |
-| rld_dc (mV) | at most 20 | 2.43 | 4.96 | 1.50 |
-| restore_body_exit (mV) | -50 to 50 | 14.5 | 10.3 | 24.2 |
+| rld_pm (deg) | at least 45 | 64.26 | 61.49 | 56.97 |
+| rld_loop_gain at 50 Hz (dB) | at least 30 | 36.42 | 32.31 | 39.95 |
+| rld_rejection (dB) | at least 30 | 36.22 | 32.08 | 39.53 |
+| rld_short (uA) | at most 10 | 4.539 | 3.376 | 6.215 |
+| rld_dc (mV) | at most 20 | 2.422 | 4.603 | 1.444 |
+| restore_body_exit (mV) | -50 to 50 | 14.49 | 10.32 | 24.17 |
 | restore_body_gain (dB) | 39.0 to 40.5 | 39.95 | 39.92 | 40.02 |
 
-The worst margin is always the 1 MOhm, 400 pF case, whose crossover is lowest (1.6 kHz at tt). The crossover reaches 8.3 kHz with 390 kOhm and 100 pF. The cell adds about 0.8 uA at tt (bench rld_dc prints 1.04 uA for rld and lead_off together).
+The worst margin is the 390 kOhm, 100 pF case at tt and ss_cold, where the crossover is highest (8.3 kHz at tt), and the 1 MOhm, 400 pF case at ff_hot, where it is lowest (1.7 kHz). The cell adds about 0.8 uA at tt (bench rld_dc prints 1.04 uA for rld and lead_off together).
 
 ## 3. Failures and fixes
 
@@ -30,3 +30,4 @@ The worst margin is always the 1 MOhm, 400 pF case, whose crossover is lowest (1
 - A voltage injection alone overstated the margin by up to 6 degrees with 390 kOhm, because the drive's output impedance (about 40 kOhm at tt) is a tenth of the load. Bench rld_pm injects a voltage and then a current at the pin and combines them (Middlebrook's method in Tian's form). The voltage-only figure is still printed (pm_voltage_deg).
 - Ci of 3 pF a side left too little phase margin at ff_hot. Ci is now 3.9 pF a side, within the 5 pF that each input may carry.
 - In test mode RLD follows VCM with the follower's systematic offset, 10 mV to 24 mV over the corners, because the class-AB bias currents into the high-impedance node are not exactly equal. The mean electrode leaves test mode there, far from the rails. Row restore_body_exit judges it against 50 mV.
+- A first restore_body deck averaged the mean electrode over the last 1 ms of test mode and read 310 mV at tt, because RLD, which only follows VCM in test mode, leaves the body carrying the whole mains common mode (0.28 V peak). The deck now averages over one mains period.
