@@ -699,8 +699,8 @@ corner, and lod_margin is taken at 1.62 V.
      - 175.8
      - 206.9
 
-The shot noise of the currents is below 1 nV/sqrt(Hz) into 10 kOhm, and the
-noise rows are met with them on.
+The shot noise of 3 nA into 10 kOhm is 0.3 nV/sqrt(Hz) by calculation, and
+the noise rows of section 3.2 are met with the currents on.
 
 9.3 Shutdown and wake
 ---------------------
