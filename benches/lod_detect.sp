@@ -47,6 +47,9 @@ foreach side 1 0
   reset
   tran 20u 130m 0 50u
 
+  * preset to values that fail, since a failed meas keeps the last case's
+  let vcm_v = -1
+  let lod_before = 10
   meas tran vcm_v avg v(xf.xd.vcm) from=15m to=19m
   meas tran lod_before max v(lod) from=4.5m to=20m
   let tlod = -1

@@ -46,6 +46,11 @@ foreach offset 0.3 0 -0.3
   reset
   tran 50u 500m 0 200u
 
+  * preset to values that fail, since a failed meas keeps the last case's
+  let vcm_v = -1
+  let lod_max = 10
+  let inp_v = -1
+  let inn_v = 10
   meas tran vcm_v avg v(xf.xd.vcm) from=490m to=500m
   meas tran lod_max max v(lod) from=4.5m to=500m
   meas tran inp_v avg v(xf.inp) from=490m to=500m

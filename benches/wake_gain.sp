@@ -13,9 +13,11 @@
 vdd  vdd 0 pwl(0 0 100u {vdd})
 vio  vio 0 pwl(0 0 100u {vdd})
 
-* electrodes, 1 mVpp differential from t = 0
-vep  ep 0 sin(0.9  0.25m 100)
-ven  en 0 sin(0.9 -0.25m 100)
+* body with RLD in use, 1 mVpp ECG from t = 0; the body floats in shutdown
+* and RLD brings it back after the wake. Mains is left off, because nothing
+* holds the body in shutdown, and 0.2 uA rms into 200 pF would swing the
+* electrodes past the rails onto the input junctions.
+xb   ep en rld 0 body rs=1meg cbody=200p asig=1m fsig=100
 vtp  tp 0 0.9
 vtn  tn 0 0.9
 

@@ -707,7 +707,9 @@ the noise rows of section 3.2 are met with the currents on.
 
 SDN = 1 stops the bias, and with it every cell. The electrode switches open,
 the restore switches close, the bus is released, RLD is at high impedance
-and LOD is 0. The table below gives the shutdown and wake rows from the CI
+and LOD is 0. Nothing then holds the body, so mains coupling can swing the
+electrodes past the rails onto the input junctions. The shutdown figures
+hold with the electrodes within 0.3 V to 1.5 V. The table below gives the shutdown and wake rows from the CI
 run of section 3.2. sdn_current is read from a transient 15 ms after SDN
 rises, with the electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0.
 

@@ -197,23 +197,30 @@ def plot(runs, out):
     plt.close(figure)
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Plot gain against frequency from ac bench run folders.")
-    parser.add_argument("runs", nargs="+", help="run folders holding ac_curve.txt, run.log and run.sp")
+def plot_main(arguments, name, description, contents, load, summary, plot):
+    """Command line shared by the datasheet plots: read every run folder, print a summary line each, plot."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("runs", nargs="+", help=f"run folders holding {contents}")
     parser.add_argument("--out", required=True, help="PNG to write")
     options = parser.parse_args(arguments)
 
     try:
         runs = [load(folder) for folder in options.runs]
     except ValueError as error:
-        print(f"error: gain: {error}", file=sys.stderr)
+        print(f"error: {name}: {error}", file=sys.stderr)
         return 1
 
     for run, folder in zip(runs, options.runs):
-        print(summary(run["corner"], run["vdd"], run["temperature"], run["figures"]) + f"   ({folder})")
+        print(summary(run) + f"   ({folder})")
     plot(runs, options.out)
     print(f"wrote {options.out}")
     return 0
+
+
+def main(arguments=None):
+    return plot_main(arguments, "gain", "Plot gain against frequency from ac bench run folders.",
+                     "ac_curve.txt, run.log and run.sp", load,
+                     lambda run: summary(run["corner"], run["vdd"], run["temperature"], run["figures"]), plot)
 
 
 if __name__ == "__main__":

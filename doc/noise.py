@@ -3,7 +3,6 @@
 # noise.py : datasheet plot of input-referred noise density
 # ------------------------------------------------------------------------------
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gain import DPI, FIGURE_INCHES, NETLIST, check_extracted, read_log, run_conditions  # noqa: E402
+from gain import DPI, FIGURE_INCHES, NETLIST, check_extracted, plot_main, read_log, run_conditions  # noqa: E402
 from maplead.noise import BAND_HZ, integrate_uv, read_figures, read_noise, with_pseudo  # noqa: E402
 from maplead.noise_post import CONDUCTANCES                                # noqa: E402
 
@@ -104,22 +103,8 @@ def plot(runs, out):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Plot input-referred noise density from noise bench run folders.")
-    parser.add_argument("runs", nargs="+", help="run folders holding noise.txt, run.log, post.log and run.sp")
-    parser.add_argument("--out", required=True, help="PNG to write")
-    options = parser.parse_args(arguments)
-
-    try:
-        runs = [load(folder) for folder in options.runs]
-    except ValueError as error:
-        print(f"error: noise: {error}", file=sys.stderr)
-        return 1
-
-    for run, folder in zip(runs, options.runs):
-        print(summary(run) + f"   ({folder})")
-    plot(runs, options.out)
-    print(f"wrote {options.out}")
-    return 0
+    return plot_main(arguments, "noise", "Plot input-referred noise density from noise bench run folders.",
+                     "noise.txt, run.log, post.log and run.sp", load, summary, plot)
 
 
 if __name__ == "__main__":

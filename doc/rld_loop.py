@@ -3,7 +3,6 @@
 # rld_loop.py : datasheet plot of the RLD loop gain
 # ------------------------------------------------------------------------------
 
-import argparse
 import io
 import math
 import sys
@@ -13,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gain import DPI, NETLIST, at_frequency, check_extracted, crossings, grid, read_log, run_conditions  # noqa: E402
+from gain import (DPI, NETLIST, at_frequency, check_extracted, crossings, grid, plot_main,  # noqa: E402
+                  read_log, run_conditions)
 from maplead import read_wrdata              # noqa: E402
 from maplead.noise import read_figures       # noqa: E402
 from maplead.thd import as_record            # noqa: E402
@@ -186,23 +186,8 @@ def plot(runs, out):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Plot the RLD loop gain from rld_pm bench run folders.")
-    parser.add_argument("runs", nargs="+", help="run folders holding rld_loop_1.txt to rld_loop_4.txt,"
-                        " run.log, run.sp and cells.spice")
-    parser.add_argument("--out", required=True, help="PNG to write")
-    options = parser.parse_args(arguments)
-
-    try:
-        runs = [load(folder) for folder in options.runs]
-    except ValueError as error:
-        print(f"error: rld_loop: {error}", file=sys.stderr)
-        return 1
-
-    for run, folder in zip(runs, options.runs):
-        print(summary(run) + f"   ({folder})")
-    plot(runs, options.out)
-    print(f"wrote {options.out}")
-    return 0
+    return plot_main(arguments, "rld_loop", "Plot the RLD loop gain from rld_pm bench run folders.",
+                     "rld_loop_1.txt to rld_loop_4.txt, run.log, run.sp and cells.spice", load, summary, plot)
 
 
 if __name__ == "__main__":
