@@ -709,9 +709,12 @@ SDN = 1 stops the bias, and with it every cell. The electrode switches open,
 the restore switches close, the bus is released, RLD is at high impedance
 and LOD is 0. Nothing then holds the body, so mains coupling can swing the
 electrodes past the rails onto the input junctions. The shutdown figures
-hold with the electrodes within 0.3 V to 1.5 V. The table below gives the shutdown and wake rows from the CI
-run of section 3.2. sdn_current is read from a transient 15 ms after SDN
-rises, with the electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0.
+hold with the electrodes within 0.3 V to 1.5 V.
+
+The table below gives the shutdown and wake rows from the CI run of section
+3.2. sdn_current is read from a transient 15 ms after SDN rises, with the
+electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0. wake_gain wakes
+the front end with RLD driving the body model, without mains.
 
 .. list-table::
    :header-rows: 1
@@ -733,9 +736,9 @@ rises, with the electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0.
      - 16.09
    * - wake_gain, 1 mVpp, 10 ms after SDN falls
      - 39.0 dB to 40.5 dB
-     - 39.97
-     - 39.92
      - 39.99
+     - 40.03
+     - 40.01
    * - supply_current with RLD_EN = 1, body and mains
      - at most 20 uA at tt
      - 16.13
@@ -764,7 +767,7 @@ are listed below.
      - bias, rld and lead_off off, LOD 0, current as in section 9.3
    * - wake
      - SDN low, FR high for 2 ms
-     - VCM within 2% in 66 us to 192 us, gain back 10 ms after SDN falls
+     - VCM within 2% in 61 us to 271 us, gain back 10 ms after SDN falls
    * - test-mode exit with RLD
      - TEST low, FR high for 2.5 ms
      - RLD follows VCM until TEST falls, gain back 20 ms after FR

@@ -441,7 +441,7 @@ same review are in section 6.
        0.15 s after FR
      - moderate
      - 1 mVpp
-     - row wake_gain (39.92 dB to 39.99 dB)
+     - row wake_gain (39.99 dB to 40.03 dB)
    * - R25
      - in test mode RLD sensed AP and AN tied to VCM and integrated its
        offset to a rail

@@ -124,7 +124,7 @@ circuit and sequences.
 ## 3. Results
 
 The figures below come from one `make test` run by `.ci/run` in a fresh
-clone of commit 1086206 (1580 s wall time on this machine, 8 cores, with
+clone of commit 3c95b89 (1404 s wall time on this machine, 8 cores, with
 /usr/bin first on the path and an empty HOME): the core configuration
 signoff/maplead_core.toml and the front-end configuration signoff/maplead.toml,
 at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives) and
@@ -196,7 +196,7 @@ specification's rows hold with the modes on.
 | sdn_current | at most 1000 nA | 614.6 nA | ff_hot | extracted core | met |
 | sdn_current_tt | at most 100 nA | 2.966 nA | tt | extracted core | met |
 | sdn_pin_current | at most 100 nA | 16.09 nA | ff_hot | extracted core | met |
-| wake_gain | 39 to 40.5 dB | 39.99 dB | ff_hot | extracted core | met |
+| wake_gain | 39 to 40.5 dB | 40.03 dB | ss_cold | extracted core | met |
 
 Below about 50 C the lower corner is a bound set by ngspice's gmin, not a
 typical figure (datasheet, section 3.3), so recovery from an overload needs

@@ -33,3 +33,5 @@ Each of the runs below started from a fresh clone with an empty HOME.
 | `.ci/run` | /usr/bin first | exit 0 in 437 s on 8 cores, 284 tests passed, maplead_core SIGNOFF PASS, maplead SIGNOFF OPEN on restore_early_thd alone (commit feca992) |
 | `.ci/run` | the machine's usual path (pyenv's Python 3.11 first) | exit 0 in 411 s on 8 cores, 285 tests passed, the same verdicts and the same figures as the run above (commit 4cfc3fb) |
 | `.ci/run` | /usr/bin first | exit 0 in 1580 s on 8 cores, 338 tests passed, maplead_core SIGNOFF PASS, maplead SIGNOFF OPEN on restore_early_thd alone, with the modes' benches and five faults (commit 1086206) |
+| `.ci/run` | /usr/bin first | exit 0 in 1404 s on 8 cores, 338 tests passed, the same verdicts, with the wake bench on the body model (commit 3c95b89) |
+| `make top` | /usr/bin first, empty HOME | function_tt 39.88 dB, supply current 16.13 uA (commit b25ed9d) |

@@ -10,7 +10,7 @@ In test mode FOLLOW closes a transmission gate across Cf, so RLD follows VCM and
 
 ## 2. Results
 
-The figures below come from the CI run named in the datasheet, section 3.2 (commit 1086206), with the core extracted and every other cell, rld included, from its schematic.
+The figures below come from the CI run named in the datasheet, section 3.2 (commit 3c95b89), with the core extracted and every other cell, rld included, from its schematic.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |

@@ -10,16 +10,16 @@ The enable switches are drawn into the bias cell's existing rows. xmen1 is a mir
 
 ## 2. Results
 
-The figures below come from the CI run named in the datasheet, section 3.2 (commit 1086206), with the core extracted and every other cell from its schematic. sdn_current reads the current over 17 ms to 22 ms of a transient, 15 ms after SDN rises, with the electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0. The current over the 5 ms before agrees within 5%.
+The figures below come from the CI run named in the datasheet, section 3.2 (commit 3c95b89), with the core extracted and every other cell from its schematic. sdn_current reads the current over 17 ms to 22 ms of a transient, 15 ms after SDN rises, with the electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0. The current over the 5 ms before agrees within 5%.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
 | sdn_current (nA) | at most 1000 | 2.966 | 0.7551 | 614.6 |
 | sdn_current_tt (nA) | at most 100 at tt | 2.966 | | |
 | sdn_pin_current (nA) | at most 100 | 0.1195 | 0.0038 | 16.09 |
-| wake_gain (dB) | 39.0 to 40.5 | 39.97 | 39.92 | 39.99 |
+| wake_gain (dB) | 39.0 to 40.5 | 39.99 | 40.03 | 40.01 |
 
-VCM is back within 2% of its value 148 us after SDN falls at tt, 192 us at ss_cold and 66 us at ff_hot (bench wake_gain). The ff_hot shutdown current is junction and subthreshold leakage of the whole IP at 70 C.
+Bench wake_gain wakes the front end with RLD driving the body model, without mains, because nothing holds the body in shutdown. VCM is back within 2% of its value 112 us after SDN falls at tt, 271 us at ss_cold and 61 us at ff_hot. The ff_hot shutdown current is junction and subthreshold leakage of the whole IP at 70 C.
 
 ## 3. Failures and fixes
 
