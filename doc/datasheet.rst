@@ -32,7 +32,7 @@ Three modes complete the front end (section 9). A right-leg drive holds the
 mean electrode voltage at VCM and returns the mains common mode to the body
 through RLD. DC leads-off detection pulls each input apart with a current of
 about 3 nA and sets LOD when an electrode opens. SDN shuts the whole IP down
-to a few nA.
+to a few nA at tt (section 9.3).
 
 The block diagram below shows one half of the signal path. The other half is
 its mirror image, with Cf and the pseudo-resistor running from OUTP to XN.
@@ -73,8 +73,12 @@ The pins of the part are listed below. Digital inputs are 1.8 V CMOS levels.
        VCM +- 0.3 V with RLD_EN = 1, up to 300 mV of differential offset
    * - OUTP, OUTN
      - analog out
-     - to the ADC, 10 pF each, common mode at VCM (0.72 V at tt, 0.62 V to
-       0.85 V over the corners)
+     - to the ADC, common mode at VCM (0.72 V at tt, 0.62 V to 0.85 V over
+       the corners). Each output needs 10 pF to VSS, present at all times,
+       because the common-mode loop takes its phase margin from this load
+       (row stability_cm, section 3.2). A switched-capacitor ADC needs the
+       10 pF beside its input. With the outputs unloaded the common-mode
+       loop oscillates.
    * - TEST
      - digital in
      - 1 opens the electrode switches, ties AP and AN to VCM and connects
@@ -119,8 +123,9 @@ The pins of the part are listed below. Digital inputs are 1.8 V CMOS levels.
 3.1 Conditions
 --------------
 
-Every figure is given at the three corners below. Rows marked "at 0 C and
-70 C" are run at both temperatures at each corner, and dc_margin at 1.62 V.
+Every figure is given at the three corners below, with 10 pF from each
+output to VSS. Rows marked "at 0 C and 70 C" are run at both temperatures at
+each corner, and dc_margin at 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -714,7 +719,9 @@ hold with the electrodes within 0.3 V to 1.5 V.
 The table below gives the shutdown and wake rows from the CI run of section
 3.2. sdn_current is read from a transient 15 ms after SDN rises, with the
 electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0. wake_gain wakes
-the front end with RLD driving the body model, without mains.
+the front end with RLD driving the body model, without mains, 2.85 ms after a
+reset that ran the bias for 0.15 ms. It holds at the three corners of section
+3.1, and section 9.4 gives the cases in which the wake is slower.
 
 .. list-table::
    :header-rows: 1
@@ -767,7 +774,12 @@ are listed below.
      - bias, rld and lead_off off, LOD 0, current as in section 9.3
    * - wake
      - SDN low, FR high for 2 ms
-     - VCM within 2% in 61 us to 271 us, gain back 10 ms after SDN falls
+     - VCM within 2% in 61 us to 271 us when the wake comes within a few ms
+       of power-up, as in bench wake_gain. After a longer shutdown VCM
+       overshoots, up to VDD at ff_hot, and settles later. Gain back 10 ms
+       after SDN falls at the corners of section 3.1. With fast transistors
+       at 1.62 V and 0 C the gain is still low 10 ms after the wake and
+       returns later.
    * - test-mode exit with RLD
      - TEST low, FR high for 2.5 ms
      - RLD follows VCM until TEST falls, gain back 20 ms after FR

@@ -96,7 +96,7 @@ The pins of the top level are listed below. Digital inputs are 1.8 V CMOS.
 | --- | --- |
 | VDD, VSS | supply, 1.62 V to 1.98 V |
 | INP, INN | electrodes, DC anywhere in 0.3 V to 1.5 V with RLD_EN = 0, within VCM +- 0.3 V with RLD_EN = 1, up to 300 mV of differential offset |
-| OUTP, OUTN | outputs to the ADC, 10 pF each, common mode at VCM (0.72 V at tt, 0.62 V to 0.85 V over the corners) |
+| OUTP, OUTN | outputs to the ADC, each with 10 pF to VSS at all times, common mode at VCM (0.72 V at tt, 0.62 V to 0.85 V over the corners). The common-mode loop takes its phase margin from this load and oscillates with the outputs unloaded |
 | TEST | 1 opens the electrode switches, ties AP and AN to VCM and connects TSTP and TSTN |
 | TSTP, TSTN | differential test tone, DC near 0.9 V |
 | FR | 1 closes the restore switches |
@@ -128,9 +128,10 @@ clone of commit 3c95b89 (1404 s wall time on this machine, 8 cores, with
 /usr/bin first on the path and an empty HOME): the core configuration
 signoff/maplead_core.toml and the front-end configuration signoff/maplead.toml,
 at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives) and
-ff_hot (1.98 V, 70 C, low passives). The core configuration printed SIGNOFF
-PASS, and the front-end configuration SIGNOFF OPEN, with every row met but
-restore_early_thd, which is listed in signoff/pending. Each figure is the
+ff_hot (1.98 V, 70 C, low passives), with 10 pF on each output. The core
+configuration printed SIGNOFF PASS, and the front-end configuration SIGNOFF
+OPEN, with every row met but restore_early_thd, which is listed in
+signoff/pending. Each figure is the
 worst over the corners and conditions that its row names. The datasheet,
 section 3.2, gives every row at each corner from the same run. In the column
 "netlist", "extracted core" means ota, cmfb, bias and cap_array from their
