@@ -74,7 +74,7 @@ let error_all[2] = abs(error_3_mv)
 let error_mv = vecmax(error_all)
 print error_mv
 
-* RLD_EN also switches the lead-off currents, whose share is included here
+* RLD_EN also switches the leads-off currents, whose share is included here
 let idd_modes_ua = ($idd_on - idd_off)*(-1e6)
 print idd_modes_ua
 .endc

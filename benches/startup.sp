@@ -13,7 +13,7 @@ Maplead bias start-up testbench
 .param tramp=10u
 
 * Gear integration, because trapezoidal steps make the current in the 0 V
-* lead alternate by a few percent around the extracted capacitance.
+* source alternate by a few percent around the extracted capacitance.
 .options method=gear
 
 * supply ramp

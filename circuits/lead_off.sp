@@ -23,7 +23,7 @@ xnoff  nref   EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1
 xioff  IBP    EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Lead-off currents
+* Leads-off currents
 * ------------------------------------------------------------------------------
 
 * One unit over six in series, 2.8 nA at tt: the least that lifts an open INP

@@ -45,7 +45,7 @@ xctl  RST_N SDN FR TEST RLD_EN ATB_SEL1 ATB_SEL0 LO_P LO_N EL EL_B CM CM_B INJ I
 +     RESTORE RESTORE_B ATB_OUT ATB_OUT_B ATB_VCM ATB_VCM_B BIAS_EN BIAS_EN_B
 +     RLD_ON RLD_ON_B RLD_FOLLOW RLD_FOLLOW_B LO_ON LO_ON_B LOD VDD VSS test_control
 
-* right-leg drive and lead-off detection
+* right-leg drive and leads-off detection
 xrld  AP AN VCM RLD IBP_RLD RLD_ON RLD_ON_B RLD_FOLLOW RLD_FOLLOW_B VDD VSS rld
 xlo   INP INN LO_P LO_N IBP_LO LO_ON LO_ON_B VDD VSS lead_off
 

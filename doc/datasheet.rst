@@ -475,7 +475,7 @@ RLD_EN, and TEST over RLD_EN.
      - bias
      - rld
      - RLD follows VCM
-     - lead-off currents
+     - leads-off currents
      - LOD
      - other switches
    * - 0

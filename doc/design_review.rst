@@ -199,7 +199,7 @@ each case. The findings and their status are listed below.
      - bench startup read device currents by instance name, which extraction
        renumbers, and started its worst figure at 0, a passing value
      - serious
-     - the bias current is read in a 0 V source in the OTA's IBN lead, the
+     - the bias current is read in a 0 V source in series with the OTA's IBN, the
        start-up current on a replica of its pull-down driven from the
        labelled nets ngate and start, and a failed measure prints no figure
      - bench startup on the extracted bias, rows startup, startup_current and
@@ -408,12 +408,12 @@ same review are in section 6.
        threshold at 1.62 V, and LOD reads 1 with both electrodes on
      - serious
      - pin RLD_EN: with it at 1 the body is driven and each electrode sits
-       within VCM +- 0.3 V; with it at 0 the lead-off currents are off and
+       within VCM +- 0.3 V; with it at 0 the leads-off currents are off and
        LOD is 0
      - row lod_false (no flag at any corner, 1.62 V and 1.98 V); row
        lod_margin (175.8 mV at worst); logic bench with RLD_EN at 0
    * - R21
-     - 20 nA of lead-off current turns a 300 kOhm rise of one electrode into
+     - 20 nA of leads-off current turns a 300 kOhm rise of one electrode into
        an input step that saturates the output, and currents switched on
        after FR leave their step to the lower corner
      - serious
@@ -472,5 +472,5 @@ same review are in section 6.
      - datasheet, section 3.3
 
 The modes raised the supply current at tt from 15.03 uA to 16.13 uA with
-RLD driving the body model and the lead-off currents on (row supply_current,
+RLD driving the body model and the leads-off currents on (row supply_current,
 limit 20 uA, budget 17 uA).

@@ -953,7 +953,7 @@ def bias():
             + units("xmn2", "ngate", "pgate", "rtop")
             + dummy("VSS"))
 
-    # sinks, the enable beside the reference and the lead-off chain last
+    # sinks, the enable beside the reference and the leads-off chain last
     sinks = orient(dummy("VSS")
                    + units("xmn4", "sinkgate", "IBP_OTA", "VSS", 2)
                    + units("xmn3", "sinkgate", "sinkgate", "VSS")

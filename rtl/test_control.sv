@@ -74,7 +74,7 @@ module test_control (
   assign atb_vcm   =  atb_vcm_on;
   assign atb_vcm_b = ~atb_vcm_on;
 
-  // Bias, right-leg drive and lead-off detection
+  // Bias, right-leg drive and leads-off detection
   assign bias_en      = ~shutdown;
   assign bias_en_b    =  shutdown;
   assign rld_on       =  modes_on;

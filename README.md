@@ -231,7 +231,7 @@ and LOD left ungated in test mode (logic_bench).
 The supply current was trimmed from 17.25 uA to 15.03 uA at tt in the bias
 and cmfb reference branches, with the signal path unchanged, to leave room for
 the modes (note "Supply current trim"). With RLD driving the body model and
-the lead-off currents on, it is 16.13 uA at tt. The modes' cells are first
+the leads-off currents on, it is 16.13 uA at tt. The modes' cells are first
 cuts simulated from their schematics, and their design and failures are in
 the notes "Right-leg drive notes", "Leads-off detection notes" and
 "Shutdown and mode logic notes". With a 10 mVpp signal

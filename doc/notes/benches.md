@@ -58,7 +58,7 @@ sources, which is a body that the user biases, so both now run with RLD_EN at
 
 ## 7. Saturation margin of a series stack
 
-The lead-off sink in bias is four fingers in series with one gate, a long
+The leads-off sink in bias is four fingers in series with one gate, a long
 device for a quarter of the unit current. At ff_hot, 70 C and 1.62 V it
 carries 79 nA, above the 75 nA below which the margin code leaves a device
 out, and its three inner fingers, in triode by design, set dc_margin at

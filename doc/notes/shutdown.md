@@ -4,7 +4,7 @@
 
 SDN stops the whole IP through the bias. With EN low, xmen1 pulls pgate to VDD, which turns every PMOS mirror off, xmen2 cuts the start-up pull-up from VDD, xmen3 holds the start node at VSS and xmen4 pulls the sink gate to VSS. Every other cell then loses its current. The test control opens the electrode switches, closes the restore switches, releases the bus and takes the rld and lead_off enables low, so RLD is at high impedance and LO_P and LO_N are parked at VSS (R26). Nothing draws current from the electrodes except junction leakage.
 
-The priority is RST_N, then SDN, then TEST, then RLD_EN. Under reset the bias runs and the modes are off, so the front end starts exactly as before the modes were added. RLD follows VCM in test mode (R25). The lead-off currents switch on with RLD_EN while FR is still asserted (R21). LOD is the OR of the two comparator outputs, gated by RLD_EN and held at 0 in test mode, shutdown and reset.
+The priority is RST_N, then SDN, then TEST, then RLD_EN. Under reset the bias runs and the modes are off, so the front end starts exactly as before the modes were added. RLD follows VCM in test mode (R25). The leads-off currents switch on with RLD_EN while FR is still asserted (R21). LOD is the OR of the two comparator outputs, gated by RLD_EN and held at 0 in test mode, shutdown and reset.
 
 The enable switches are drawn into the bias cell's existing rows. xmen1 is a mirror finger (pfet_01v8_lvt W 7 L 8) with its gate on EN, because a minimum device would have needed a column of its own, and its off leakage is 1e-4 of the branch. xmen2 and xmen3 share strips with the start-up devices they gate, and xmen4 sits beside the reference in the sink row. The bias cell grew from 206.0 um x 117.8 um to 222.5 um x 122.6 um.
 
