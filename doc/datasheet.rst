@@ -720,8 +720,8 @@ The table below gives the shutdown and wake rows from the CI run of section
 3.2. sdn_current is read from a transient 15 ms after SDN rises, with the
 electrodes at 0.3 V and at 1.5 V and RLD_EN at 1 and at 0. wake_gain wakes
 the front end with RLD driving the body model, without mains, 2.85 ms after a
-reset that ran the bias for 0.15 ms. It holds at the three corners of section
-3.1, and section 9.4 gives the cases in which the wake is slower.
+reset that ran the bias for 0.15 ms. Section 9.4 gives the cases in which the
+wake is slower.
 
 .. list-table::
    :header-rows: 1
